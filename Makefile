@@ -1,0 +1,34 @@
+# make: the full-IP impulse response at the typical corner and its plot
+# make test: tcltest, the logic netlist check, then signoff on every configuration
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
+
+.PHONY: all ir10k test tcltest signoff abc
+
+all: doc/ir10k_tt.png
+
+ir10k $(IR_RUN)/ir10k.txt:
+	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt
+
+doc/ir10k_tt.png: $(IR_RUN)/ir10k.txt meas/plot_ir.tcl
+	mkdir -p build/plot
+	tclsh meas/plot_ir.tcl -file $(IR_RUN)/ir10k.txt -t1 1.11775e-3 -period 100e-6 -u 16e-9 \
+		-out build/plot/ir10k_tt.dat
+	gnuplot -e "data='build/plot/ir10k_tt.dat'; out='$@'" doc/ir_plot.gp
+
+abc:
+	tclsh design/abc.tcl
+
+test: tcltest ctrl-check signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff:
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+include flow/ctrl.mk
