@@ -1,7 +1,7 @@
 * bench fixture: the bias bank with its reference (1 GOhm source) and trims at mid-scale code 4
 .subckt fixture_bias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4
-+ tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss
-iref iref vss 40n
++ tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp
+iref iref vss pwl(0 0 100u 40n)
 rref iref vss 1g
 rti2 vdd ti2 10k
 rti1 ti1 vss 10k
@@ -10,7 +10,8 @@ rto2 vdd to2 10k
 rto1 to1 vss 10k
 rto0 to0 vss 10k
 Xbank iref ti2 ti1 ti0 to2 to1 to0 iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3
-+ tup4 tdn4 ty4 tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss sgc_bias
++ tup4 tdn4 ty4 tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp
++ sgc_bias
 .ends fixture_bias
 
 * phase drive as the logic gives it: 2 kOhm outputs, 2 ns edges; T and the slot times are params

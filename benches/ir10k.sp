@@ -12,8 +12,9 @@ Bielet impulse response at a 10 kHz sample clock, with its pulse-free twin
 vdd vdd 0 pwl(0 0 100u {vdd})
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
 
-* clock, reset, enable: real sources, 10 kOhm and 50 ns edges
-vclk clks 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+* clock, reset, enable through 10 kOhm; the clock's 0.1 ns edges sit on source breakpoints,
+* which ngspice needs to resolve the kit flops
+vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 rclk1 clks clk1 10k
 rclk2 clks clk2 10k
 vrst rsts 0 pwl(0 0 150u 0 150.05u {vdd})
@@ -24,10 +25,10 @@ ren2 vdd2 en2 10k
 rclr1 wclr1 0 10k
 rclr2 wclr2 0 10k
 
-* bias reference, 1 GOhm source
-iref1 iref1 0 {iu}
+* bias reference, 1 GOhm source, rising with the supply as a real reference does
+iref1 iref1 0 pwl(0 0 100u {iu})
 rref1 iref1 0 1g
-iref2 iref2 0 {iu}
+iref2 iref2 0 pwl(0 0 100u {iu})
 rref2 iref2 0 1g
 
 * trims at mid-scale, code 4

@@ -2,11 +2,11 @@ Held-current pedestal of the SGC memory when S1 opens, at -0.5, 0 and +0.5 of ce
 * three open-loop cores, one a level; mem2's held current is read on the fb tap, 0.5 us
 * before p2 opens (tracking) and 5 us after (held); each tap feeds the next stage's memory
 .include benches/fixture.inc
-.param T=100u t0=200u iu=40n
+.param T=100u t0=500u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})
 Xbias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5
-+ ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd 0 fixture_bias
++ ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd 0 tb_fall_cmp fixture_bias
 Xph p1 p1b p2 p2b clr clrb vdd 0 fixture_phases
 
 * inputs: 1 GOhm sources at -0.5, 0, +0.5 I_u
@@ -25,31 +25,29 @@ Xcp inp fbp upp dnp yp p1 p1b p2 p2b clr clrb iu3 vcm vcn tup3 tdn3 ty3 vdd 0 sg
 vfm fbm fbm_l 0
 vfz fbz fbz_l 0
 vfp fbp fbp_l 0
-Xlm fbm_l lm1 lm2 p1 p1b clr clrb vcm ta_in vcn vdd 0 sgc_mem
-Xlz fbz_l lz1 lz2 p1 p1b clr clrb vcm tb_in vcn vdd 0 sgc_mem
-Xlp fbp_l lp1 lp2 p1 p1b clr clrb vcm ta_out vcn vdd 0 sgc_mem
-Xum upm um1 um2 p1 p1b clr clrb vcm tb_out vcn vdd 0 sgc_mem
-Xuz upz uz1 uz2 p1 p1b clr clrb vcm ta_cmp vcn vdd 0 sgc_mem
-Xup upp up1 up2 p1 p1b clr clrb vcm tb_cmp vcn vdd 0 sgc_mem
-Xdm dnm dm1 dm2 p1 p1b clr clrb vcm ty4 vcn vdd 0 sgc_mem
-Xdz dnz dz1 dz2 p1 p1b clr clrb vcm tup4 vcn vdd 0 sgc_mem
-Xdp dnp dp1 dp2 p1 p1b clr clrb vcm tdn4 vcn vdd 0 sgc_mem
-Xym ym ym1 ym2 p1 p1b clr clrb vcm tup5 vcn vdd 0 sgc_mem
-Xyz yz yz1 yz2 p1 p1b clr clrb vcm tdn5 vcn vdd 0 sgc_mem
-Xyp yp yp1 yp2 p1 p1b clr clrb vcm ith vcn vdd 0 sgc_mem
+Xlm fbm_l fbm_l lm1 lm2 p1 p1b clr clrb vcm ta_in vcn vdd 0 sgc_mem
+Xlz fbz_l fbz_l lz1 lz2 p1 p1b clr clrb vcm tb_in vcn vdd 0 sgc_mem
+Xlp fbp_l fbp_l lp1 lp2 p1 p1b clr clrb vcm ta_out vcn vdd 0 sgc_mem
+Xum upm upm um1 um2 p1 p1b clr clrb vcm tb_out vcn vdd 0 sgc_mem
+Xuz upz upz uz1 uz2 p1 p1b clr clrb vcm ta_cmp vcn vdd 0 sgc_mem
+Xup upp upp up1 up2 p1 p1b clr clrb vcm tb_cmp vcn vdd 0 sgc_mem
+Xdm dnm dnm dm1 dm2 p1 p1b clr clrb vcm ty4 vcn vdd 0 sgc_mem
+Xdz dnz dnz dz1 dz2 p1 p1b clr clrb vcm tup4 vcn vdd 0 sgc_mem
+Xdp dnp dnp dp1 dp2 p1 p1b clr clrb vcm tdn4 vcn vdd 0 sgc_mem
+Xym ym ym ym1 ym2 p1 p1b clr clrb vcm tup5 vcn vdd 0 sgc_mem
+Xyz yz yz yz1 yz2 p1 p1b clr clrb vcm tdn5 vcn vdd 0 sgc_mem
+Xyp yp yp yp1 yp2 p1 p1b clr clrb vcm ith vcn vdd 0 sgc_mem
 
 .control
 set num_threads=1
-tran 0.2u {t0+3*T} 0 0.5u
-* p2 of the second period opens at t0 + T + 7T/8
-let tpre = 200u + 100u + 87.5u - 0.5u
-let tpost = 200u + 100u + 87.5u + 5u
-meas tran im_pre find i(vfm) at=387u
-meas tran im_post find i(vfm) at=392.5u
-meas tran iz_pre find i(vfz) at=387u
-meas tran iz_post find i(vfz) at=392.5u
-meas tran ip_pre find i(vfp) at=387u
-meas tran ip_post find i(vfp) at=392.5u
+tran 0.2u 800u 0 0.5u
+
+meas tran im_pre find i(vfm) at=687u
+meas tran im_post find i(vfm) at=692.5u
+meas tran iz_pre find i(vfz) at=687u
+meas tran iz_post find i(vfz) at=692.5u
+meas tran ip_pre find i(vfp) at=687u
+meas tran ip_post find i(vfp) at=692.5u
 let pm = 100*abs(im_post-im_pre)/40n
 let pz = 100*abs(iz_post-iz_pre)/40n
 let pp = 100*abs(ip_post-ip_pre)/40n

@@ -7,12 +7,12 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 .param T=100u tclk={T/8} iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-vclk clks 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 rclk clks clk 10k
 rrst vdd rst 10k
 ren vdd en 10k
 rclr wclr 0 10k
-iref iref 0 {iu}
+iref iref 0 pwl(0 0 100u {iu})
 rref iref 0 1g
 rti2 vdd ti2 10k
 rti1 ti1 0 10k

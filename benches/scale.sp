@@ -7,7 +7,7 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 
 vdd vdd 0 pwl(0 0 100u {vdd})
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
-vclk clks 0 pulse(0 {vdd} {tclk/2} 50n 50n {tclk/2-50n} {tclk})
+vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 rclk1 clks clk1 10k
 rclk2 clks clk2 10k
 vrst rsts 0 pwl(0 0 {T} 0 {T+50n} {vdd})
@@ -17,9 +17,9 @@ ren1 vdd en1 10k
 ren2 vdd2 en2 10k
 rclr1 wclr1 0 10k
 rclr2 wclr2 0 10k
-iref1 iref1 0 {iu}
+iref1 iref1 0 pwl(0 0 100u {iu})
 rref1 iref1 0 1g
-iref2 iref2 0 {iu}
+iref2 iref2 0 pwl(0 0 100u {iu})
 rref2 iref2 0 1g
 rti21 vdd ti21 10k
 rti11 ti11 0 10k

@@ -73,3 +73,56 @@ First review (R1 to R9)
      - minor
      - Bench source 1 GOhm in parallel with 1 pF; in-cell at 2 I_u.
      - ir10k.
+
+Second reading of the plan (S1 to S5)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - A typical die: a cell gain sigma of 0.83% gives about 1.2% a loop, and 1.2% random loop
+       gain in all five states gives about 15% NRMS, while every nominal row passes.
+     - serious
+     - Not fixed. Exchanging the quad's tails (and the halves of each load mirror) on alternate
+       periods would make the ratio errors cancel; it is not built. The IR error over mismatch
+       draws is not measured yet.
+     - pending: ``ir_mismatch_yield``.
+   * - S2
+     - A falling step in the sensor current: the step response settles at -0.41 of the step,
+       so a one-sided comparator never fires.
+     - serious
+     - wake_cmp compares the output against +ith and -ith and ORs the two decisions.
+     - ``benches/cmp_dc.sp`` (trip points of both signs); a rising and a falling step around the
+       model are pending with the model (``model_step_wake``).
+   * - S3
+     - No transistor run reads ``cmp``: a reversed comparator, or an offset above the threshold
+       at ss_cold, passes every row.
+     - serious
+     - ir10k prints how many read instants around the positive peak find ``cmp`` high, and how
+       many of the idle twin's 60 read instants do.
+     - rows ``wake_on_pulse`` (at least 1) and ``quiet_when_idle`` (0), every corner.
+   * - S4
+     - ``clk`` stops for seconds with ``en`` high: the hold nodes leak, the states become
+       arbitrary and the first new edge looks like any other.
+     - serious
+     - The interface requires ``en`` low across any clock stop, rising only after ``clk`` runs
+       again; ``en`` low clears every hold pair asynchronously. Reloading the 128-period mask
+       on ``en`` is part of the mask, which is not built.
+     - ``ctrl_enable`` row (clear and phases low at once after en falls); the mask's bench is
+       pending (``ctrl_mask``).
+   * - S5
+     - ``wake_clr`` had no defined form; a 1 us strobe between two ``clk`` edges is missed by a
+       sampled clear, and the next transient gives no new edge on ``wake``.
+     - serious
+     - ``wake_clr`` is a level held high by the processor until ``wake`` falls, and it clears
+       ``wake`` asynchronously. With ``cmp`` still high, ``wake`` sets again at the next end of
+       slot 3 after ``wake_clr`` falls.
+     - ``ctrl_wake`` row (kit cells at transistor level, wake_clr driven through 10 kOhm); a test
+       with ``wake_clr`` asynchronous to ``clk`` around the model is pending (``ctrl_tb``).

@@ -6,13 +6,13 @@
 + trim_out0 wake_clr wake yo yi
 Xbank iref trim_in2 trim_in1 trim_in0 trim_out2 trim_out1 trim_out0 iu1 iu2 iu3 iu4 iu5
 + tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5 ta_in tb_in ta_out tb_out
-+ ta_cmp tb_cmp ith vcm vcn vdd vss sgc_bias
++ ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp sgc_bias
 
 Xladder iin yo p1 p1b p2 p2b clr clrb ch_in ch_out iu1 iu2 iu3 iu4 iu5
 + tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5 ta_in tb_in ta_out tb_out
 + vcm vcn vdd vss sgc_ladder
 
-Xcmp yi cmp ith ta_cmp tb_cmp vcm vcn vdd vss wake_cmp
+Xcmp yi cmp ith ta_cmp tb_cmp vcm vcn vdd vss tb_fall_cmp wake_cmp
 
 Xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b clr clrb ch_in ch_out wake vdd vss bielet_ctrl
 

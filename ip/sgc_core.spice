@@ -19,11 +19,11 @@ XMQA2 ta2 iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.5
 XMQF tfb iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.54 l=20 ad=0.447 as=0.447 pd=3.66 ps=3.66
 
 * mem1 (p1) and its B into mem2's summing node
-Xmem1 in hp1 hn1 p1 p1b clr clrb vcm ta1 vcn vdd vss sgc_mem
+Xmem1 in in hp1 hn1 p1 p1b clr clrb vcm ta1 vcn vdd vss sgc_mem
 XB1 hp1 hn1 n2 tb1 vcm vcn vdd vss sgc_gm
 
 * mem2 (p2) holds the state
-Xmem2 n2 hp2 hn2 p2 p2b clr clrb vcm ta2 vcn vdd vss sgc_mem
+Xmem2 n2 n2 hp2 hn2 p2 p2b clr clrb vcm ta2 vcn vdd vss sgc_mem
 
 * taps; the crossed ones read (hn2, hp2)
 XFB hn2 hp2 ofb tfb vcm vcn vdd vss sgc_gm

@@ -1,9 +1,10 @@
 * sgc_mem: switched-gain-cell memory, input half. The input transconductor A holds `in` at
 * vcm + 2nUt atanh(I(in)/I(ta)); S1 copies it onto hp while phi is high and S2, identical, copies
 * vcm onto hn, so a B transconductor reading (hp, hn) with tail tb gives I(tb)/I(ta) * I(in).
-* in: summing node, current in; hp hn: hold pair; phi phib: sample phase; clr clrb: clear
-.subckt sgc_mem in hp hn phi phib clr clrb vcm ta vcn vdd vss
-XA vcm in in ta vcm vcn vdd vss sgc_gm
+* in: summing node, current in; fb: A's inverting gate, joined to in where the cell is used (the
+* loop bench breaks the loop there); hp hn: hold pair; phi phib: sample phase; clr clrb: clear
+.subckt sgc_mem in fb hp hn phi phib clr clrb vcm ta vcn vdd vss
+XA vcm fb in ta vcm vcn vdd vss sgc_gm
 
 * S1: minimum TG, its charge is the pedestal budget's; S2 below is its exact copy
 XS1N in phi hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

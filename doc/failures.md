@@ -1,0 +1,73 @@
+# Design failures
+
+Each entry: what was seen, the cause, the fix, and the run that showed it. Runs named "scratch"
+were single ngspice runs outside signoff, at tt, with the block under test and ideal bias
+sources; they are not figures of the design.
+
+## Transconductor offset of 4% of its tail
+Seen: the first ladder at tt (scratch, ideal bias, vcm 0.85 V) gave an output offset of -15 nA and
+an fs/2 ripple of +-18 nA against a 14 nA signal peak. One sgc_gm with equal inputs sourced
+1.7 nA of its 40 nA tail. Cause: the mirror input (d1) sat at V_GS of the load, 0.50 V, while the
+output sat at vcm, 0.85 V, so the pair's drains saw 0.35 V of difference. Fix: lvt cascodes on the
+pair with their gates on vcm, so both pair drains sit at one voltage; the offset fell to 0.02 nA
+(scratch DC run, vcm 0.50 V).
+
+## Output conductance of 7.5 nS
+Seen: a unit A to B copy at equal tails gave 0.985 of the expected current with 10 nA in
+(scratch DC run). Cause: the bare lvt pair (L = 2) at 20 nA a side has 7.5 nS at its drain; each
+transconductor on a summing node then steals 2% of the loop. Fix: the same cascodes; 0.5 to 1 nS
+remain (scratch, cascode W/L from 20 to 80).
+
+## Gain of a tap departs from its tail ratio
+Seen: with a fixed-size transconductor, a tap at 3.9 nA gave 1.156 times its tail ratio against
+a unit A, one at 110 nA 0.929 (scratch DC sweep, vcm 0.50 V). Cause: the kit's subthreshold
+slope of the lvt pair moves with current density. Scaling W with the tail did not help: the
+kit's model bins jump at W = 3, 5 and 7 um, and gave errors of up to 10% between neighbouring
+taps (scratch). Fix: one transconductor size for every tap, and tails pre-compensated from the
+measured curve of gain against tail current.
+
+## Local diode in another model bin
+Seen: a 10 nA pulse into one core came out as 16.3 nA (scratch core run). Cause: the local
+diode was W = 0.5 um against quad tails of W = 1 um, in another bin, so the quad ran at
+24.5 nA while the bank's taps ran at 40 nA. Fix: the diode is four quad devices in series.
+
+## Loop gain 0.76% low
+Seen: a core with its loop open gave an incremental gain of 0.9924 (scratch, inputs of +-10 nA).
+Cause: S1 splits its channel charge between a soft summing node and the hold cap while S2
+splits its own against the stiff vcm line, so the two do not cancel; together with the output
+conductance that remains. The offset part is chopped out; the gain part is not. Fix: the fb
+tail of each quad is W = 1.54 against 1.50 um for the other three; the loop gain became 0.9998
+(scratch). A W step of 1.0 to 1.0076 um had moved the current by only 0.2%, because 1.0 um sits
+on a bin edge; the quad moved to W = 1.5 um.
+
+## Counter skipped slots
+Seen: in the first full-IP run p1 rose twice in one period and p2 fell out of step (scratch,
+50 ns clock edges). Cause: ngspice stepped across the instant the kit flops switch, with 50 ns
+edges and even 1 ns edges at ff_hot. Fix: two clock buffers in the netlist, and benches drive
+`clk` with 0.1 ns edges on source breakpoints (a repeated PWL) behind 10 kOhm; the logic bench
+then gave no slot, start, wake or enable error at tt, ss_cold and ff_hot.
+
+## KLU solver
+Seen: with `.options klu` the full IP stopped at its operating point (singular matrix) and, with
+`uic`, at its first time step. Fix: none; the default solver is used.
+
+## Gain sigma 2.4%
+Seen: the gain bench over its 30 fixed seeds at tt gave a mean of 0.986 and sigma over mean of
+2.42% against the 2% limit (signoff run, schematic). Cause: the load mirrors of sgc_gm sit in
+weak inversion (W = 2, L = 8 at 20 nA a side, gm/I about 25/V), so each mirror copies with
+about 3% sigma and B's and A's errors enter as (e_B - e_A)/2, about 2.1%; the bank's tail pair
+adds about 1.1%. Fix planned: loads of stacked long devices in strong inversion (four of
+W = 0.42, L = 20 in series, V_ov about 0.17 V, about 0.7% a cell), which moves d1 and therefore
+vcm by about 0.2 V; not done yet, so the row stays pending.
+
+## vcm still drifting 0.5 ms after the supply ramp
+Seen: in the pedestal bench the first bank's vcm was 0.89 V at 300 us and 0.77 V at 650 us,
+so S2 sampled a moving vcm and the measured levels came out at -0.33, -0.08 and +0.30 of cell
+bias instead of -0.5, 0 and +0.5 (signoff run, tt; ff_hot reached 1.06% pedestal). Cause: a
+4 pF decoupling cap charged from I_u/4. Fix: vcm made by a replica of the load mirror's input
+branch, with a stronger drive (see the bank's comments).
+
+## Full-IP transient too slow with the first bank
+Seen: ir10k at tt had not finished after 45 minutes (signoff sim), and the first 0.4 ms of one
+full IP took 4.6 CPU-minutes against 1.1 with ideal bias sources (scratch). Cause: see the
+bank's entry in the closing note; the bank was reworked.
