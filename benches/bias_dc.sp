@@ -72,32 +72,32 @@ xth1b th1 ith_load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1
 xth2a ith_load ith_load th2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xth2b th2 ith_load 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* iu pins from the core's local diode, four series pfet W = 1.47 L = 20
+* iu pins from core-like diodes, four series pfet W = 1 L = 20
 vm_iu1 dio1 iu1 0
-xd1a dio1 dio1 dm1a vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd1b dm1a dio1 dm1b vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd1c dm1b dio1 dm1c vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd1d dm1c dio1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xd1a dio1 dio1 dm1a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1b dm1a dio1 dm1b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1c dm1b dio1 dm1c vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1d dm1c dio1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vm_iu2 dio2 iu2 0
-xd2a dio2 dio2 dm2a vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd2b dm2a dio2 dm2b vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd2c dm2b dio2 dm2c vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd2d dm2c dio2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xd2a dio2 dio2 dm2a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2b dm2a dio2 dm2b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2c dm2b dio2 dm2c vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2d dm2c dio2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vm_iu3 dio3 iu3 0
-xd3a dio3 dio3 dm3a vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd3b dm3a dio3 dm3b vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd3c dm3b dio3 dm3c vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd3d dm3c dio3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xd3a dio3 dio3 dm3a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3b dm3a dio3 dm3b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3c dm3b dio3 dm3c vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3d dm3c dio3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vm_iu4 dio4 iu4 0
-xd4a dio4 dio4 dm4a vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd4b dm4a dio4 dm4b vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd4c dm4b dio4 dm4c vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd4d dm4c dio4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xd4a dio4 dio4 dm4a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4b dm4a dio4 dm4b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4c dm4b dio4 dm4c vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4d dm4c dio4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vm_iu5 dio5 iu5 0
-xd5a dio5 dio5 dm5a vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd5b dm5a dio5 dm5b vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd5c dm5b dio5 dm5c vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-xd5d dm5c dio5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xd5a dio5 dio5 dm5a vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5b dm5a dio5 dm5b vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5c dm5b dio5 dm5c vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5d dm5c dio5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 tran 1u 1.4m 0 2u
@@ -130,35 +130,18 @@ foreach k 1 2 3 4 5
 end
 echo "vcm = $&vcm_v"
 echo "vcn = $&vcn_v"
-* tails need 0.25 V of V_SD; tail nodes sit 0.35 to 0.45 V over vcm
+* tails need 0.35 V of V_SD
 let tail_vsd_min = vsd_min
-let tail_vsd_margin = vsd_min - 0.25
-meas tran v_tail_unit avg v(ta_out_load) from=0.9m to=1m
-meas tran v_tail_max avg v(ty4_load) from=0.9m to=1m
-meas tran v_tail_min avg v(tdn4_load) from=0.9m to=1m
-let tail_over_vcm_min = v_tail_min - vcm_v
-let tail_over_vcm_unit = v_tail_unit - vcm_v
-let tail_over_vcm_max = v_tail_max - vcm_v
-echo "tail_over_vcm_min = $&tail_over_vcm_min"
-echo "tail_over_vcm_unit = $&tail_over_vcm_unit"
-echo "tail_over_vcm_max = $&tail_over_vcm_max"
-* vcm against d1 of a unit cell (ta_out's load), and its settling after the ramp's end
-meas tran d1_unit avg v(x_ta_out.d1) from=0.9m to=1m
-let vcm_minus_d1 = vcm_v - d1_unit
-echo "vcm_minus_d1 = $&vcm_minus_d1"
-let dev_vcm = abs(v(vcm) - vcm_v)
-meas tran ts_vcm when dev_vcm=2m cross=last from=100u to=1m
-let vcm_settle_us = ts_vcm*1e6 - 100
-echo "vcm_settle_us = $&vcm_settle_us"
+let tail_vsd_margin = vsd_min - 0.35
 echo "tail_vsd_min = $&tail_vsd_min"
 echo "tail_vsd_margin = $&tail_vsd_margin"
-* load cascodes at the extremes: M3 at ty4 (62 nA a side), M5 at tdn4 (1.7 nA a side)
+* load cascodes at the extremes: M3 at ty4 (110 nA), M5 at tdn4 (3.9 nA)
 meas tran m3_vds avg v(x_ty4.s3) from=0.9m to=1m
 meas tran m5_d1 avg v(x_tdn4.d1) from=0.9m to=1m
 meas tran m5_s3 avg v(x_tdn4.s3) from=0.9m to=1m
 let m5_vds = m5_d1 - m5_s3
-echo "m3_vds_at_ty4 = $&m3_vds"
-echo "m5_vds_at_tdn4 = $&m5_vds"
+echo "m3_vds_at_110na = $&m3_vds"
+echo "m5_vds_at_3p9na = $&m5_vds"
 * own supply: bank current less what its tails deliver
 let own_na = (bank_i - tails_i)*1e9
 let own_iu = own_na/40

@@ -80,12 +80,4 @@ Cw1 in vss 10f
 Cw2 rise vss 3f
 Cw3 fall vss 3f
 Cw4 out vss 2f
-Cw5 nf1 vss 1f
-Cw6 nt1 vss 1f
-Cw7 nt2 vss 1f
-Cw8 np1 vss 1f
-Cw9 pt1 vss 1f
-Cw10 pt2 vss 1f
-Cw11 pr1 vss 1f
-Cw12 pr2 vss 1f
 .ends wake_cmp

@@ -242,7 +242,8 @@ proc meas::settle {data icol tstart period {tol 0.02}} {
     for {set p 0} {$p < $count} {incr p} {
         set ta [expr {$tstart + $p * $period}]
         set tb [expr {min($ta + $period, [lindex $times end])}]
-        lappend means [expr {[Integral $times $current $ta $tb 1] / ($tb - $ta)}]
+        # the charge over the period, not |i|: clock edges push short spikes of either sign
+        lappend means [expr {abs([Integral $times $current $ta $tb] / ($tb - $ta))}]
     }
     set final [lindex $means end]
     if {!($final > 0)} {

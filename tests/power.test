@@ -91,6 +91,13 @@ test settle-ripple {a ripple inside each period does not count as unsettled} -bo
     meas::settle $data i(vdd) 0.0 1e-4
 } -result 0.0
 
+test settle-spikes {spikes of both signs count by their charge, not by their magnitude} -body {
+    # -1 uA with a +-20 uA pair of 1 us spikes each period: the charge per period is unchanged,
+    # a mean of |i| would call every period 40% high against a final period without spikes
+    set path [current_file spikes 1e-3 1e-6 {expr {$t < 9e-4 ? (fmod($t, 1e-4) < 1.5e-6 && fmod($t, 1e-4) > 0.5e-6 ? -21e-6 : (fmod($t, 1e-4) > 2.5e-6 && fmod($t, 1e-4) < 3.5e-6 ? 19e-6 : -1e-6)) : -1e-6}}]
+    meas::settle [meas::read_wrdata $path] i(vdd) 0.0 1e-4
+} -result 0.0
+
 test settle-short {fewer than 3 whole periods is an error} -body {
     set data [meas::read_wrdata [settling short 1.0 150e-6]]
     meas::settle $data i(vdd) 2.3e-3 1e-4

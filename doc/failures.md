@@ -71,3 +71,18 @@ branch, with a stronger drive (see the bank's comments).
 Seen: ir10k at tt had not finished after 45 minutes (signoff sim), and the first 0.4 ms of one
 full IP took 4.6 CPU-minutes against 1.1 with ideal bias sources (scratch). Cause: see the
 bank's entry in the closing note; the bank was reworked.
+
+## Power-up figure 1400 us at ss_cold
+Seen: powerup at ss_cold printed 1400 us although the supply current averaged over each period
+was within 2% of its final value from the second period on (CI run, first pass). Cause: the
+measurement averaged |i|, and the clock edges push short spikes of both signs into the supply,
+so |i| moved with the edges' exact timing. Fix: the charge over each period is averaged, then
+its magnitude taken; a tcltest case with spikes of both signs holds it (settle-spikes). The
+same data then gives 100 us.
+
+## Loop bench without an operating point at ff_hot
+Seen: at ff_hot the loop bench's AC analysis found no 0 dB crossing; its operating point had
+vcm at 0.28 V and vcn at 0.40 V (dynamic gmin stepping failed, true gmin stepping converged
+there), where the transconductor's loop gain stays below 1. From a supply ramp the same bank
+settles at its working state (pedestal and droop benches at ff_hot). Not fixed: the bank has a
+second DC state, a start-up hazard; the row is pending.
