@@ -14,7 +14,7 @@ ir10k $(IR_RUN)/ir10k.txt:
 
 doc/ir10k_tt.png: $(IR_RUN)/ir10k.txt meas/plot_ir.tcl
 	mkdir -p build/plot
-	tclsh meas/plot_ir.tcl -file $(IR_RUN)/ir10k.txt -t1 1.11775e-3 -period 100e-6 -u 16e-9 \
+	tclsh meas/plot_ir.tcl -file $(IR_RUN)/ir10k.txt -t1 1.46775e-3 -period 100e-6 -u 16e-9 \
 		-out build/plot/ir10k_tt.dat
 	gnuplot -e "data='build/plot/ir10k_tt.dat'; out='$@'" doc/ir_plot.gp
 

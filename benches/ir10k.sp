@@ -1,12 +1,13 @@
 Bielet impulse response at a 10 kHz sample clock, with its pulse-free twin
-* slot 0 of period 0 starts on the second clk edge after rst_n rises (168.75 us); the pulse
+* rst_n rises 400 us after the supply ramp, once the bank has settled; slot 0 of period 0 starts
+* on the second clk edge after it (518.75 us); the pulse
 * covers period 8 with both edges in slot 7; y[k] is read 1 us before the end of slot 3 of
 * period 8 + k, so the twin subtracts drift, offsets and the fs/2 ripple sample by sample
 .include ip/sgc_ladder.spice
 .include ip/bielet_ctrl.spice
 .include ip/bielet.spice
 
-.param T=100u tclk={T/8} t0=168.75u k0=8 iu=40n upulse={0.4*iu}
+.param T=100u tclk={T/8} t0=518.75u k0=8 iu=40n upulse={0.4*iu}
 
 * supply: 100 us ramp; the twin has its own source so its idle current is the power figure
 vdd vdd 0 pwl(0 0 100u {vdd})
@@ -17,7 +18,7 @@ vdd2 vdd2 0 pwl(0 0 100u {vdd})
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 rclk1 clks clk1 10k
 rclk2 clks clk2 10k
-vrst rsts 0 pwl(0 0 150u 0 150.05u {vdd})
+vrst rsts 0 pwl(0 0 500u 0 500.05u {vdd})
 rrst1 rsts rst1 10k
 rrst2 rsts rst2 10k
 ren1 vdd en1 10k
@@ -62,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vy1#branch vy2#branch vdd2#branch xdut.p2 xdut.p1 xdut.cmp xtwin.cmp
-tran 0.5u 7.1m 0 2u
+tran 0.5u 7.45m 0 2u
 let y = vy1#branch
 let ytwin = vy2#branch
 let isup = vdd2#branch

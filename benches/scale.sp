@@ -1,16 +1,17 @@
 Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
-* one run a clock; timing as in ir10k with the pulse in period 4, read to period 20
+* one run a clock; rst_n rises at 500 us, once the bank has settled; the pulse is in period 4
+* and the response is read to period 20
 .include ip/sgc_ladder.spice
 .include ip/bielet_ctrl.spice
 .include ip/bielet.spice
-.param T=100u tclk={T/8} t0={T+tclk*1.5} k0=4 iu=40n upulse={0.4*iu}
+.param T=100u tclk={T/8} t0={500u+tclk*1.5} k0=4 iu=40n upulse={0.4*iu}
 
 vdd vdd 0 pwl(0 0 100u {vdd})
 vdd2 vdd2 0 pwl(0 0 100u {vdd})
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 rclk1 clks clk1 10k
 rclk2 clks clk2 10k
-vrst rsts 0 pwl(0 0 {T} 0 {T+50n} {vdd})
+vrst rsts 0 pwl(0 0 500u 0 500.05u {vdd})
 rrst1 rsts rst1 10k
 rrst2 rsts rst2 10k
 ren1 vdd en1 10k
@@ -49,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vy1#branch vy2#branch xdut.p2
-tran 0.5u 2.3m 0 2u
+tran 0.5u 2.7m 0 2u
 let y = vy1#branch
 let ytwin = vy2#branch
 let p2 = xdut.p2

@@ -18,5 +18,5 @@ meas::main plot_ir {
         puts $f [format "%d %.6g %.6g" [incr k] [expr {$yk / [dict get $o u]}] $hk]
     }
     close $f
-    return ""
+    format ""
 }
