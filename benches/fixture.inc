@@ -1,7 +1,8 @@
-* bench fixture: the bias bank with its reference (1 GOhm source) and trims at mid-scale code 4
+* bench fixture: the bias bank with its reference (1 GOhm source, rising with the supply from
+* i0) and trims at mid-scale code 4
 .subckt fixture_bias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4
-+ tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp
-iref iref vss pwl(0 0 100u 40n)
++ tup5 tdn5 ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp i0=0
+iref iref vss pwl(0 {i0} 100u 40n)
 rref iref vss 1g
 rti2 vdd ti2 10k
 rti1 ti1 vss 10k

@@ -1,13 +1,13 @@
 Phase margin of the memory cell's input transconductor in its own loop
 * the loop in -> fb (A's inverting gate) is broken by a series source at fb; the summing node
 * keeps its loads: S1 to the hold pair and B's gate, and three tap outputs. Run with S1 open
-* (lightest load) and closed.
+* (lightest load) and closed. The reference is at its full 40 nA for the operating point.
 .include benches/fixture.inc
 .param iu=40n phi=0
 
 vdd vdd 0 {vdd}
 Xbias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5
-+ ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd 0 tb_fall_cmp fixture_bias
++ ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd 0 tb_fall_cmp fixture_bias i0=40n
 
 * memory under test, loop broken at fb
 Xmem x g hp hn ph phb 0 vdd vcm ta_out vcn vdd 0 sgc_mem

@@ -45,14 +45,14 @@ XPB2 pb1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1
 * picoamperes at these nodes
 XDRT dr_tail pbias dr_t1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XDRU dr_t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XDR1 dec_rise rise dr_tail dr_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDR2 dr_m in dr_tail dr_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR1 dec_rise rise dr_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDR2 dr_m in dr_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR3 dr_m dr_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR4 dec_rise dr_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDFT df_tail pbias df_t1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XDFU df_t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XDF1 df_m fall df_tail df_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDF2 dec_fall in df_tail df_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDF1 df_m fall df_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDF2 dec_fall in df_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDF3 df_m df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDF4 dec_fall df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -80,4 +80,12 @@ Cw1 in vss 10f
 Cw2 rise vss 3f
 Cw3 fall vss 3f
 Cw4 out vss 2f
+Cw5 nf1 vss 1f
+Cw6 nt1 vss 1f
+Cw7 nt2 vss 1f
+Cw8 np1 vss 1f
+Cw9 pt1 vss 1f
+Cw10 pt2 vss 1f
+Cw11 pr1 vss 1f
+Cw12 pr2 vss 1f
 .ends wake_cmp

@@ -23,7 +23,32 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 
 ## Results
 
-The table of results is filled from the sign-off run named in each row; see `signoff/pending` for every row not met.
+Schematic figures (no layout is drawn yet), before trim at mid-scale code 4, bias from the bank
+and logic from its kit-cell netlist in every full-IP bench. "CI run" is the signoff run of
+2026-12-21 on a clean clone, stopped once its ir10k runs had outlasted the 45-minute bench limit
+then in force (the limit is now 100 minutes) and finished by hand from the same run folders;
+"sim" is `signoff sim signoff/bielet.toml BENCH --corner C` on the commit that follows it. The
+full-IP benches of that run released reset 50 us after the supply ramp (ir10k) and at its end
+(scale); the committed benches release it 400 us after the ramp, once the bank has settled, and
+have not been run to their end that way.
+
+![impulse response at tt](doc/ir10k_tt.png)
+
+The plot is the CI run's ir10k at tt (transistors, schematic) against C (I+A)^(k-1) B.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 6.0 (unmet) | 12.7 (unmet) | 90 (unmet) | schematic, CI run (reset 50 us after the ramp) |
+| power at 10 kHz, uW | 7 (stretch 3) | 2.97 | 2.64 | 3.32 | schematic, CI run |
+| comparator high around the peak, read instants of 5 | at least 1 | 2 | 5 | 0 (unmet) | schematic, CI run |
+| comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 | schematic, CI run |
+| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 | 4.94 at 70 C; 11.97 at 27 C with reset 0 us after the ramp (output saturated), not rerun with the later reset | | | schematic, CI run |
+| pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.03, 0.05, 0.02 | 0.003, 0.003, 0.009 | 0.18, 0.28, 0.23 | schematic, CI run |
+| droop over 250 us at 2 kHz, 70 C, % | 2 | 0.10 | 0.07 | 0.10 | schematic, CI run |
+| gain sigma over mean, 30 seeds | 0.02 | 0.0234 (unmet) | | | schematic, CI run |
+| loop phase margin, S1 open and closed, deg | 60 | 83.0, 86.8 | 83.7, 86.8 | 87.3, 90.0 | schematic, sim with the reference at 40 nA at the operating point |
+| power-up settling, us | 1000 | 1400 (unmet) | 100 | 600 | schematic, CI run, measured again after the settling fix |
+| logic slot, start, wake, enable errors | 0 | 0 | 0 | 0 | kit cells at transistor level, CI run |
 
 Only the last line of `signoff run` decides: **only SIGNOFF PASS is signed off**. Every row not
 met, and every part not built yet, is listed in `signoff/pending` with its reason; CI prints that

@@ -86,3 +86,23 @@ vcm at 0.28 V and vcn at 0.40 V (dynamic gmin stepping failed, true gmin steppin
 there), where the transconductor's loop gain stays below 1. From a supply ramp the same bank
 settles at its working state (pedestal and droop benches at ff_hot). Not fixed: the bank has a
 second DC state, a start-up hazard; the row is pending.
+
+## IR error at tt above 4%: attempts
+1. First ladder, ideal bias sources, vcm 0.50 V (scratch): 18.6% NRMS; the response peaked at
+   k = 7 at 1.5 times its size, from the local diode in another model bin and the loop losses.
+2. Diode and quad fixed, fb tail trimmed to a loop gain of 0.9998, tails pre-compensated for
+   the slope of gain against current (scratch, ideal bias): 4.2%, nearly all a flat gain of 0.962.
+3. y taps 4% high to absorb that loss, real control logic and wake comparator, ideal bias
+   (scratch, twin, 70 periods): 3.39%.
+4. The same with the bank (CI run, reset 50 us after the ramp): 6.0%, with 12.7% at ss_cold and
+   90% at ff_hot.
+The budget of the plan that broke is the coefficients' (0.5% each) and the tanh residue: a tap's
+gain is r G(r)/G(1) with G moving 15% over the taps' range of tail currents, and the correction
+made at tt with ideal bias does not hold with the bank's vcm at the corners. At ff_hot the
+pairs of the small taps also lose their V_SD under the cascodes on vcm.
+
+## Scale bench saturated at 27 C
+Seen: peak_ratio 11.97 at 27 C (4.94 at 70 C): the 10 kHz run's output drifted from +28 nA to
+-36 nA and stayed there, in the pulse run and the twin alike (CI run). Cause: reset was released
+at the end of the supply ramp, while the bank's vcm was still settling. Fix: both full-IP benches
+release reset 400 us after the ramp. Not rerun to its end yet.
