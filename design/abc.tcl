@@ -206,6 +206,152 @@ proc abc::system {} {
     return $cached
 }
 
+# Tail counts. A tap's gain is its tail over the tail of the transconductor that set the
+# held voltage, so every coefficient is a ratio of bank units (I_0 = I_u/8): a tail of n/k
+# units is n unit devices of k unit lengths. Core i runs at m_i units and the output cell at
+# gain g; both are design choices. The state scaling is free (z_i = s_i x_i, s_1 = 1 for an
+# input gain of 1): a tap pair keeps its product beta_i^2 m_i m_(i+1) and splits it between
+# up and dn, which sets s_(i+1)/s_i. Every pair's W follows its tail, inside one model bin of
+# 7 to 100 um, so no tail may be smaller than the largest core current over 14.6.
+namespace eval abc {
+    variable core_units {7 8 6 8 7}
+    variable out_gain {19 11}
+    variable max_parallel 20
+    variable max_length 5
+    variable max_parallel_y 40
+    variable width_range 14.6
+    variable splits_kept 3
+}
+
+# {value n k} for n/k, n <= nmax, k <= kmax, by value
+proc abc::Fractions {nmax kmax} {
+    set seen {}
+    set out {}
+    for {set k 1} {$k <= $kmax} {incr k} {
+        for {set n 1} {$n <= $nmax * $k} {incr n} {
+            if {$n > $nmax} break
+            set v [expr {double($n) / $k}]
+            set key [format %.9f $v]
+            if {[dict exists $seen $key]} continue
+            dict set seen $key 1
+            lappend out [list $v $n $k]
+        }
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# the fraction nearest to v in relative terms, at least lo
+proc abc::Nearest {v fractions lo} {
+    set best {}
+    set error Inf
+    foreach f $fractions {
+        if {[lindex $f 0] < $lo - 1e-12} continue
+        set e [expr {abs([lindex $f 0] - $v) / $v}]
+        if {$e < $error} { set error $e; set best $f }
+    }
+    return $best
+}
+
+# the system the counts realise, back in x: A = S^-1 A_z S, C = C_z S
+proc abc::CountedSystem {m g a11 up dn y sign} {
+    set s [list 1.0]
+    for {set i 0} {$i < 4} {incr i} {
+        set beta [lindex [dict get [system] beta] $i]
+        lappend s [expr {[lindex $s end] * [lindex $dn $i 0] / ($beta * [lindex $m $i])}]
+    }
+    set order 5
+    set A [mkMatrix $order $order 0.0]
+    lset A 0 0 [expr {-[lindex $a11 0] / [lindex $m 0]}]
+    for {set i 0} {$i < 4} {incr i} {
+        set j [expr {$i + 1}]
+        set upz [expr {[lindex $up $i 0] / [lindex $m $j]}]
+        set dnz [expr {[lindex $dn $i 0] / [lindex $m $i]}]
+        lset A $i $j [expr {-$upz * [lindex $s $j] / [lindex $s $i]}]
+        lset A $j $i [expr {$dnz * [lindex $s $i] / [lindex $s $j]}]
+    }
+    set C {}
+    for {set i 0} {$i < $order} {incr i} {
+        lappend C [expr {[lindex $sign $i] * [lindex $y $i 0] * $g / [lindex $m $i] * [lindex $s $i]}]
+    }
+    return [dict create A $A B [mkUnitVector $order 0] C $C s $s]
+}
+
+proc abc::Nrms {h reference} {
+    set e 0.0
+    set r 0.0
+    foreach a $h b $reference {
+        set e [expr {$e + ($a - $b) ** 2}]
+        set r [expr {$r + $b ** 2}]
+    }
+    return [expr {100.0 * sqrt($e / $r)}]
+}
+
+# For each tap pair the three splits nearest its product (s ratio within 0.5 to 2), then every
+# combination of those with the y taps rounded to it; the set nearest h wins.
+proc abc::counts {{n 60}} {
+    variable core_units
+    variable out_gain
+    variable max_parallel
+    variable max_length
+    variable max_parallel_y
+    variable width_range
+    variable splits_kept
+    set sys [system]
+    set m [lmap v $core_units {expr {double($v)}}]
+    set g [expr {double([lindex $out_gain 0]) / [lindex $out_gain 1]}]
+    set lo [expr {[tcl::mathfunc::max {*}$m] / $width_range}]
+    set taps [Fractions $max_parallel $max_length]
+    set ytaps [Fractions $max_parallel_y $max_length]
+    set beta [dict get $sys beta]
+    set C [dict get $sys C]
+    set sign [lmap c $C {expr {$c < 0 ? -1 : 1}}]
+    set h [impulse $n $sys]
+
+    set a11 [Nearest [expr {-[dict get $sys a11] * [lindex $m 0]}] $taps $lo]
+    set choices {}
+    for {set i 0} {$i < 4} {incr i} {
+        set b [lindex $beta $i]
+        set product [expr {$b * $b * [lindex $m $i] * [lindex $m $i+1]}]
+        set splits {}
+        foreach u $taps {
+            if {[lindex $u 0] < $lo} continue
+            set ratio [expr {[lindex $u 0] / ($b * [lindex $m $i+1])}]
+            if {$ratio <= 0.5 || $ratio >= 2.0} continue
+            set d [Nearest [expr {$product / [lindex $u 0]}] $taps $lo]
+            lappend splits [list [expr {abs([lindex $u 0] * [lindex $d 0] / $product - 1)}] $u $d]
+        }
+        lappend choices [lrange [lsort -real -index 0 $splits] 0 $splits_kept-1]
+    }
+
+    set best {}
+    set best_error Inf
+    foreach c0 [lindex $choices 0] {
+    foreach c1 [lindex $choices 1] {
+    foreach c2 [lindex $choices 2] {
+    foreach c3 [lindex $choices 3] {
+        set up [list [lindex $c0 1] [lindex $c1 1] [lindex $c2 1] [lindex $c3 1]]
+        set dn [list [lindex $c0 2] [lindex $c1 2] [lindex $c2 2] [lindex $c3 2]]
+        set probe [CountedSystem $m $g $a11 $up $dn {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}} $sign]
+        set y {}
+        foreach c $C s [dict get $probe s] mi $m {
+            lappend y [Nearest [expr {abs($c) / $s * $mi / $g}] $ytaps $lo]
+        }
+        set all [list $a11 {*}$up {*}$dn {*}$y]
+        set values [lmap t $all {lindex $t 0}]
+        set top [tcl::mathfunc::max {*}$values {*}$m]
+        if {$top / [tcl::mathfunc::min {*}$values] > $width_range} continue
+        set counted [CountedSystem $m $g $a11 $up $dn $y $sign]
+        set error [Nrms [impulse $n $counted] $h]
+        if {$error < $best_error} {
+            set best_error $error
+            set best [dict create m $core_units g $out_gain a11 $a11 up $up dn $dn y $y \
+                sign $sign system $counted nrms $error]
+        }
+    }}}}
+    if {$best eq {}} { error "abc: no tail counts fit the width range" }
+    return $best
+}
+
 # h[k] = C (I+A)^(k-1) B, k = 1..n
 proc abc::impulse {n {sys {}}} {
     if {$sys eq {}} { set sys [system] }
@@ -237,6 +383,40 @@ proc abc::chopped_impulse {n {sys {}}} {
         lappend h [expr {$sign * [dotproduct $C $z]}]
     }
     return $h
+}
+
+# The chopped recurrence with each memory cell's two transconductors exchanged. State i's
+# cell gain is (1 + error_i) with one role assignment and its inverse with the other, and a
+# per-sample offset d_i changes sign with the roles. The roles turn every `every` periods
+# (2 in the circuit, 0 for never), starting `phase` periods into the pattern:
+#   z[k+1] = G[k] (-(I+A) z[k] + (-1)^(k+1) B u[k]) + p[k] d,   G_i[k] = (1 + e_i)^p[k]
+#   y[k+1] = (-1)^(k+1) C z[k+1]
+proc abc::exchanged_impulse {n args} {
+    set options [dict merge {-system {} -error {0 0 0 0 0} -offset {0 0 0 0 0}
+        -every 2 -phase 0 -pulse 1.0} $args]
+    set sys [dict get $options -system]
+    if {$sys eq {}} { set sys [system] }
+    set every [dict get $options -every]
+    set phase [dict get $options -phase]
+    set Ad [add [dict get $sys A] [mkIdentity [llength [dict get $sys A]]]]
+    set minusAd [scale -1.0 $Ad]
+    set B [dict get $sys B]
+    set C [dict get $sys C]
+    set z [mkVector [llength $B] 0.0]
+    set y {}
+    for {set k 0} {$k < $n} {incr k} {
+        set u [expr {$k == 0 ? [dict get $options -pulse] : 0.0}]
+        set sign [expr {$k % 2 == 0 ? -1.0 : 1.0}]
+        set p 1
+        if {$every > 0 && (($k + $phase) / $every) % 2 == 1} { set p -1 }
+        set next [add [matmul $minusAd $z] [scale [expr {$sign * $u}] $B]]
+        set z {}
+        foreach v $next e [dict get $options -error] d [dict get $options -offset] {
+            lappend z [expr {$v * (1.0 + $e) ** $p + $p * $d}]
+        }
+        lappend y [expr {$sign * [dotproduct $C $z]}]
+    }
+    return $y
 }
 
 # characteristic polynomial by Faddeev-LeVerrier, highest power first
@@ -349,6 +529,22 @@ proc abc::report {{n 60}} {
     foreach hk $h gk $g { set e [expr {$e + ($hk - $gk)**2}]; set s [expr {$s + $gk**2}] }
     lappend out [format "fit NRMS against g, k = 1..%d: %.2f %%" $n [expr {100 * sqrt($e / $s)}]]
     lappend out "" "h\[k\] = C (I+A)^(k-1) B:" "" [Table $h 1]
+
+    set c [counts $n]
+    set frac {apply {{t} {format %d/%d [lindex $t 1] [lindex $t 2]}}}
+    lappend out "" "tail counts, units of I_u/8 (n/k: n unit devices of k unit lengths):"
+    lappend out "  cores m = [dict get $c m]   output gain g = [join [dict get $c g] /]"
+    lappend out "  a11 tap [{*}$frac [dict get $c a11]]"
+    lappend out "  up taps (state i+1 to i) [join [lmap t [dict get $c up] {{*}$frac $t}] { }]"
+    lappend out "  dn taps (state i to i+1) [join [lmap t [dict get $c dn] {{*}$frac $t}] { }]"
+    lappend out "  y taps [join [lmap t [dict get $c y] {{*}$frac $t}] { }]"
+    set counted [dict get $c system]
+    lappend out "  state scaling s = [join [lmap v [dict get $counted s] {format %.4f $v}] { }]"
+    lappend out "counted A ="
+    foreach row [dict get $counted A] { lappend out "  [join [lmap v $row {{*}$fmt $v}] { }]" }
+    lappend out "counted B = \[[join [lmap v [dict get $counted B] {{*}$fmt $v}] { }]\]'"
+    lappend out "counted C = \[[join [lmap v [dict get $counted C] {{*}$fmt $v}] { }]\]"
+    lappend out [format "counted set against h, k = 1..%d: %.3f %% NRMS" $n [dict get $c nrms]]
     return [join $out \n]
 }
 
