@@ -145,6 +145,29 @@ proc meas::ir_error {data ycol twincol t1 period u gnom {n 60}} {
     return [expr {100.0 * sqrt($e2 / $h2)}]
 }
 
+# The idle twin at the read instants, in units: the largest magnitude over k = 1..n, and over
+# k = first..n its mean (DC) and its mean with every other sample negated (the part at fs/2)
+proc meas::idle {data twincol t1 period unit {n 60} {first 41}} {
+    CheckPositive period $period unit $unit
+    if {![string is integer -strict $first] || ![string is integer -strict $n] \
+            || $first < 1 || $n <= $first} {
+        error "idle: need 1 <= first < n, got $first and $n"
+    }
+    set y [Samples $data $twincol $t1 $period $n]
+    set peak 0.0
+    foreach v $y { set peak [expr {max($peak, abs($v) / $unit)}] }
+    set dc 0.0
+    set nyquist 0.0
+    for {set k $first} {$k <= $n} {incr k} {
+        set v [expr {[lindex $y $k-1] / $unit}]
+        set dc [expr {$dc + $v}]
+        set nyquist [expr {$nyquist + ($k % 2 ? -$v : $v)}]
+    }
+    set count [expr {$n - $first + 1}]
+    return [dict create peak $peak dc [expr {abs($dc) / $count}] \
+        nyquist [expr {abs($nyquist) / $count}]]
+}
+
 # Peak time: samples y[k] at t1 + (k-1) period for every whole period in the data (n of them);
 # k* = the largest positive sample among k = 1..n/2, so a negative first lobe (swapped sign)
 # is passed over, never taken as the peak; delta = vertex of the parabola through k*-1, k*, k*+1
@@ -167,6 +190,10 @@ proc meas::peak_time {data ycol t1 period {twincol {}}} {
     }
     if {$best == 0} {
         error "peak_time: largest sample is the first one; no vertex"
+    }
+    # a lobe still rising at the window's end has no vertex there: the data is too short
+    if {$best == $half - 1} {
+        error "peak_time: largest sample is the last of k = 1..$half; the data ends too early"
     }
     set ym [lindex $y $best-1]
     set y0 [lindex $y $best]
@@ -258,7 +285,38 @@ proc meas::settle {data icol tstart period {tol 0.02}} {
     return $settled
 }
 
-# -name value pairs; spec: {name kind ?default?} with kind text or number, no default = required
+# "name value" lines that a deck echoes from its own parameters (.csparam), so read instants
+# are set in one place; every value a number, every name once
+proc meas::read_timing {path} {
+    if {![file readable $path]} {
+        error "cannot read timing file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq {}} continue
+        if {[llength $line] != 2 || ![IsNumber [lindex $line 1]]} {
+            error "$path line $number: expected 'name number', got '$line'"
+        }
+        lassign $line name value
+        if {[dict exists $result $name]} {
+            error "$path line $number: '$name' given twice"
+        }
+        dict set result $name $value
+    }
+    if {[dict size $result] == 0} {
+        error "timing file '$path' is empty"
+    }
+    return $result
+}
+
+# -name value pairs; spec: {name kind ?default?} with kind text or number, no default = required.
+# -timing FILE adds the file's entries (read_timing) for options of the spec; an option given
+# both ways is an error, so no instant is typed twice.
 proc meas::options {argv spec} {
     if {[llength $argv] % 2} {
         error "options come in -name value pairs"
@@ -266,10 +324,22 @@ proc meas::options {argv spec} {
     set known {}
     foreach entry $spec { dict set known [lindex $entry 0] $entry }
     set result [dict create]
+    set timing {}
     foreach {key value} $argv {
         set name [string range $key 1 end]
+        if {$key eq "-timing"} {
+            set timing [read_timing $value]
+            continue
+        }
         if {[string index $key 0] ne "-" || ![dict exists $known $name]} {
             error "unknown option '$key' (known: -[join [dict keys $known] { -}])"
+        }
+        dict set result $name $value
+    }
+    dict for {name value} $timing {
+        if {![dict exists $known $name]} continue
+        if {[dict exists $result $name]} {
+            error "-$name is given on the command line and in the timing file"
         }
         dict set result $name $value
     }

@@ -44,8 +44,15 @@ proc run_file {name} {
 
 proc ir10k_args {file} {
     global period t1 unit
-    list -file $file -t1 $t1 -period $period -u $unit -gnom 1 -vdd 1.8 \
+    list -file $file -t1 $t1 -period $period -u $unit -iu $unit -gnom 1 -vdd 1.8 \
         -ycol v(y) -twincol v(twin) -icol i(vdd) -p0 6e-3 -np 5 -phasecol v(p2) \
+        -cmpcol v(cmp) -cmptwincol v(cmptwin)
+}
+
+# the same instants from a deck's timing file, and the options left on the command line
+proc ir10k_timed_args {file timing} {
+    list -file $file -timing $timing -gnom 1 -vdd 1.8 \
+        -ycol v(y) -twincol v(twin) -icol i(vdd) -phasecol v(p2) \
         -cmpcol v(cmp) -cmptwincol v(cmptwin)
 }
 
@@ -59,10 +66,42 @@ test cli-ir10k {ir10k prints exactly err_pct and power_uw} -body {
     lassign [post ir10k {*}[ir10k_args $good]] code stdout quiet
     set error -1
     set power -1
-    set shape [regexp {^err_pct = ([0-9.e+-]+)\npower_uw = ([0-9.e+-]+)\ncmp_peak = (\d+)\ncmp_twin_high = (\d+)\n$} \
-        $stdout -> error power peak idle]
-    list $code $quiet $shape [expr {$error >= 0 && $error < 0.01}] $power $peak $idle
-} -result {0 1 1 1 3.6 2 0}
+    set shape [regexp {^err_pct = ([0-9.e+-]+)\npower_uw = ([0-9.e+-]+)\ncmp_peak = (\d+)\ncmp_twin_high = (\d+)\nidle_peak = (\S+)\nidle_dc = (\S+)\nidle_nyq = (\S+)\n$} \
+        $stdout -> error power peak idle ipeak idc inyq]
+    list $code $quiet $shape [expr {$error >= 0 && $error < 0.01}] $power $peak $idle $ipeak $idc $inyq
+} -result {0 1 1 1 3.6 2 0 0 0 0}
+
+set timing [makeFile "t1 $t1\nperiod $period\nu $unit\niu $unit\np0 6e-3\nnp 5\n" timing.txt]
+
+test cli-ir10k-timing {instants from the timing file give the same figures} -body {
+    lassign [post ir10k {*}[ir10k_args $good]] - plain
+    lassign [post ir10k {*}[ir10k_timed_args $good $timing]] code timed quiet
+    list $code $quiet [expr {$timed eq $plain}]
+} -result {0 1 1}
+
+test cli-ir10k-timing-twice {an instant on the command line and in the timing file fails} -body {
+    lassign [post ir10k {*}[ir10k_timed_args $good $timing] -t1 $t1] code stdout quiet
+    list [expr {$code != 0}] $stdout $quiet
+} -result {1 {} 0}
+
+foreach {case text} {
+    empty {}
+    garbled "t1 1.1e-3\nperiod 1e-4s\n"
+    words "t1 1.1e-3 extra\n"
+    twice "t1 1.1e-3\nt1 1.2e-3\n"
+} {
+    test cli-ir10k-timing-$case "ir10k with a timing file that is $case fails without a figure" -body {
+        set path [makeFile $text timing_$case.txt]
+        lassign [post ir10k {*}[ir10k_timed_args $good $path]] code stdout quiet
+        list [expr {$code != 0}] $stdout $quiet
+    } -result {1 {} 0}
+}
+
+test cli-ir10k-timing-missing {ir10k with an absent timing file fails without a figure} -body {
+    lassign [post ir10k {*}[ir10k_timed_args $good [file join [temporaryDirectory] none.txt]]] \
+        code stdout quiet
+    list [expr {$code != 0}] $stdout $quiet
+} -result {1 {} 0}
 
 foreach {case file} [list missing $missing empty $empty garbled $garbled columns $columns] {
     test cli-ir10k-$case "ir10k on a $case file: non-zero exit, message, no figure" -body {

@@ -74,9 +74,16 @@ test peak-twin {the twin is subtracted when given} -body {
     set values [sequence 60 {expr {exp(-pow(($k - 11.5) / 5.0, 2))}}]
     synth::response $path $t1 $period $values 1.0 {apply {{k t} {expr {0.5 * $k}}}}
     set data [meas::read_wrdata $path]
+    # without the twin the ramp wins: the largest sample is the last one searched, an error
+    set plain [catch {meas::peak_time $data v(y) $t1 $period} message]
     list [expr {abs([index_of [meas::peak_time $data v(y) $t1 $period v(twin)]] - 11.5) < 0.01}] \
-        [expr {abs([index_of [meas::peak_time $data v(y) $t1 $period]] - 11.5) < 0.01}]
-} -result {1 0}
+        $plain [string match {peak_time: largest sample is the last of*} $message]
+} -result {1 1 1}
+
+test peak-truncated {the response cut off before its peak is an error, not a peak at the cut} -body {
+    # synth adds 3 periods after the last value: 17 samples, so k = 1..8 are searched
+    peak_of truncated [lrange [abc::impulse 60] 0 13]
+} -returnCodes error -match glob -result {peak_time: largest sample is the last of*}
 
 test peak-delay {peak_delay is the peak time less the pulse instant} -body {
     global t1 period tpulse
