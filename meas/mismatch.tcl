@@ -1,0 +1,67 @@
+# Collects one figure from every sample folder of a signoff sim run (DIR/CORNER_sample_N/run.log)
+# and writes a markdown table of the draws with their mean, sigma and range.
+
+source [file join [file dirname [file normalize [info script]]] meas.tcl]
+
+namespace eval mismatch {}
+
+# figure values by sample number; every one of 1..samples must be there exactly once
+proc mismatch::collect {dir corner figure samples} {
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "samples must be a whole number of at least 2, got '$samples'"
+    }
+    set values {}
+    for {set i 1} {$i <= $samples} {incr i} {
+        set log [file join $dir ${corner}_sample_$i run.log]
+        if {![file readable $log]} {
+            error "no run log for sample $i ($log)"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set found [regexp -all -inline -line "^$figure = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            error "sample $i: expected one line '$figure = number' in $log, found [expr {[llength $found] / 2}]"
+        }
+        set value [lindex $found 1]
+        if {![meas::IsNumber $value]} {
+            error "sample $i: '$figure = $value' is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc mismatch::statistics {values} {
+    set n [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
+    set square 0.0
+    foreach v $values { set square [expr {$square + ($v - $mean) ** 2}] }
+    dict create mean $mean sigma [expr {sqrt($square / ($n - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
+}
+
+proc mismatch::table {values figure run} {
+    set s [statistics $values]
+    set lines [list "| sample | $figure |" "|---|---|"]
+    set i 0
+    foreach v $values { lappend lines [format "| %d | %.4g |" [incr i] $v] }
+    lappend lines "" [format "Mean %.4g, sigma %.4g (n - 1), least %.4g, greatest %.4g over %d draws." \
+        [dict get $s mean] [dict get $s sigma] [dict get $s least] [dict get $s greatest] $i]
+    lappend lines "" "Run: $run"
+    join $lines \n
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    meas::main mismatch {
+        set o [meas::options $argv {{dir text} {corner text tt} {figure text} {samples number}
+            {title text} {run text} {out text}}]
+        set values [mismatch::collect [dict get $o dir] [dict get $o corner] [dict get $o figure] \
+            [dict get $o samples]]
+        set channel [open [dict get $o out] w]
+        puts $channel "# [dict get $o title]\n"
+        puts $channel [mismatch::table $values [dict get $o figure] [dict get $o run]]
+        close $channel
+        format ""
+    }
+}
