@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
-.PHONY: all ir10k test tcltest signoff abc
+.PHONY: all ir10k test tcltest signoff abc ir-mismatch
 
 all: doc/ir10k_tt.png
 
@@ -14,12 +14,21 @@ ir10k $(IR_RUN)/ir10k.txt:
 
 doc/ir10k_tt.png: $(IR_RUN)/ir10k.txt meas/plot_ir.tcl
 	mkdir -p build/plot
-	tclsh meas/plot_ir.tcl -file $(IR_RUN)/ir10k.txt -t1 1.46775e-3 -period 100e-6 -u 16e-9 \
+	tclsh meas/plot_ir.tcl -file $(IR_RUN)/ir10k.txt -timing $(IR_RUN)/timing.txt \
 		-out build/plot/ir10k_tt.dat
 	gnuplot -e "data='build/plot/ir10k_tt.dat'; out='$@'" doc/ir_plot.gp
 
 abc:
 	tclsh design/abc.tcl
+
+# IR error over 8 fixed mismatch seeds of the whole IP at tt; not part of CI
+MISMATCH_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k
+ir-mismatch:
+	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt --samples 8
+	tclsh meas/mismatch.tcl -dir $(MISMATCH_RUN) -figure err_pct -samples 8 \
+		-title "IR error over mismatch" \
+		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+		-out doc/mismatch.md
 
 test: tcltest ctrl-check signoff
 

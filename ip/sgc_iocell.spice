@@ -1,8 +1,12 @@
 * sgc_iocell: continuous current gain cell, out = +-I(tb)/I(ta) * I(in); ch high crosses B's inputs
-* and inverts the gain (chopping). in: summing node, current in; out: current sourced into a node near vcm
-.subckt sgc_iocell in out ch vcm vcn ta tb vdd vss
-XA vcm in in ta vcm vcn vdd vss sgc_gm
-XB bp bn out tb vcm vcn vdd vss sgc_gm
+* and inverts the gain (chopping). in: summing node, current in; out: current sourced into a node
+* near vcm. wa, wb: pair widths of one half of A and of B (each role is two transconductors in
+* parallel, sharing its tail, so the in-cell's 16 units stay inside the 7 to 100 um model bin)
+.subckt sgc_iocell in out ch vcm vcn ta tb vdd vss wa=84.22 wb=84.22
+XA1 vcm in in ta vcm vcn vdd vss sgc_gm w={wa}
+XA2 vcm in in ta vcm vcn vdd vss sgc_gm w={wa}
+XB1 bp bn out tb vcm vcn vdd vss sgc_gm w={wb}
+XB2 bp bn out tb vcm vcn vdd vss sgc_gm w={wb}
 
 * local chb, a minimum inverter
 XIN chb ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
