@@ -1,5 +1,10 @@
-ctrl phases: slot timing, chop bits, clear and wake of bielet_ctrl at fs = 10 kHz
+ctrl phases: slot timing, chop and exchange bits, clear and wake of bielet_ctrl at fs = 10 kHz
 vdd vdd 0 pwl(0 0 100u {vdd})
+* charge meter on the supply: a mean of i(vdd) over time points is wrong here, since
+* the source current rings point to point after each 0.1 ns edge (+-0.1 mA)
+fq q 0 vdd 1
+cq q 0 1n
+rq q 0 1T
 vss vss 0 0
 
 * clk 80 kHz, slot 12.5 us; rising edges at 103.125 us + n 12.5 us
@@ -11,8 +16,8 @@ rclk clk_source clk 10k
 * release between edges: clr falls at 128.125 us, slot 0 starts at 140.625 us
 vrst rst_source 0 pwl(0 0 120u 0 120.05u {vdd})
 rrst rst_source rst_n 10k
-* en follows the supply, drops at 650 us
-ven en_source 0 pwl(0 0 100u {vdd} 650u {vdd} 650.05u 0)
+* en follows the supply, drops at 735 us (slot 7 of period 5: ex1 and ex2 high)
+ven en_source 0 pwl(0 0 100u {vdd} 735u {vdd} 735.05u 0)
 ren en_source en 10k
 * cmp high inside slot 3 and inside slot 4 of period 0 (no wake), across the end of slot 3 of period 1 (wake)
 vcmp cmp_source 0 pwl(0 0 171.875u 0 171.925u {vdd} 187.5u {vdd} 187.55u 0
@@ -22,21 +27,27 @@ rcmp cmp_source cmp 10k
 vclr wake_clr_source 0 pwl(0 0 360u 0 360.05u {vdd} 370u {vdd} 370.05u 0)
 rclr wake_clr_source wake_clr 10k
 
-xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b clr clrb ch_in ch_out wake vdd vss bielet_ctrl
+xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb ch_in ch_out wake vdd vss
++ bielet_ctrl
 
-* next stage: switch gates of five cores and the gain cells, estimate
+* next stage: switch gates of five cores and the gain cells, estimate;
+* ex: exchange switches of five cores
 cp1 p1 0 50f
 cp1b p1b 0 50f
 cp2 p2 0 50f
 cp2b p2b 0 50f
 cclr clr 0 50f
 cclrb clrb 0 50f
+cex1 ex1 0 60f
+cex1b ex1b 0 60f
+cex2 ex2 0 60f
+cex2b ex2b 0 60f
 cchin ch_in 0 20f
 cchout ch_out 0 20f
 cwake wake 0 20f
 
 .control
-tran 0.5u 660u
+tran 0.5u 740u
 rusage time
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 meas tran t_p1_high trig v(p1) val=$&half rise=2 targ v(p1) val=$&half fall=2
@@ -52,7 +63,12 @@ meas tran t_chout when v(ch_out)=$&half rise=1
 meas tran t_chin when v(ch_in)=$&half fall=1
 meas tran t_p2_rise when v(p2)=$&half rise=1
 meas tran t_p2_fall when v(p2)=$&half fall=1
-meas tran i_supply avg i(vdd) from=440.625u to=640.625u
+meas tran t_ex1 when v(ex1)=$&half rise=1
+meas tran t_chin_rise when v(ch_in)=$&half rise=1 td=300u
+meas tran t_ex2 when v(ex2)=$&half rise=1
+meas tran t_chout_fall when v(ch_out)=$&half fall=1 td=250u
+meas tran q_start find v(q) at=440.625u
+meas tran q_end find v(q) at=640.625u
 let tslot = 12.5u
 let p1_high_us = t_p1_high * 1e6
 let p2_high_us = t_p2_high * 1e6
@@ -67,7 +83,10 @@ let start_edges = floor((t_p1_first - 103.125u) / tslot) - floor((120u - 103.125
 * chop bits turn on the edges that start slot 4 (ch_out) and slot 7 (ch_in)
 let chout_to_p2_ns = (t_chout - t_p2_rise) * 1e9
 let chin_to_p2_ns = (t_chin - t_p2_fall) * 1e9
-let supply_na = -i_supply * 1e9
+let supply_na = (q_end - q_start) * 1n / 200u * 1e9
+* exchange bits turn on the edges of the chop bits (period 1: ex2 slot 4, ex1 slot 7)
+let ex1_to_chin_ns = (t_ex1 - t_chin_rise) * 1e9
+let ex2_to_chout_ns = (t_ex2 - t_chout_fall) * 1e9
 echo "p1_high_us = $&p1_high_us"
 echo "p2_high_us = $&p2_high_us"
 echo "dead_p1_p2_us = $&dead_p1_p2_us"
@@ -80,14 +99,18 @@ echo "start_edges = $&start_edges"
 echo "chout_to_p2_ns = $&chout_to_p2_ns"
 echo "chin_to_p2_ns = $&chin_to_p2_ns"
 echo "supply_na = $&supply_na"
+echo "ex1_to_chin_ns = $&ex1_to_chin_ns"
+echo "ex2_to_chout_ns = $&ex2_to_chout_ns"
 
 * levels in the middle of each slot against the slot table
-linearize v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(clr) v(clrb) v(ch_in) v(ch_out) v(wake)
+linearize v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(ex1) v(ex1b) v(ex2) v(ex2b) v(clr) v(clrb) v(ch_in) v(ch_out) v(wake)
 let tstep = 0.5u
 let tslot = 12.5u
+* ex1 flips into slot 7, ex2 into slot 4, of odd periods; 47 slots: two flips of ex1, three of ex2
 let phase_errors = 0
+let exch_errors = 0
 let n = 0
-while n lt 40
+while n lt 47
   let k = floor((140.625u + (n + 0.5) * tslot) / tstep + 0.5)
   let period = floor(n / 8)
   let s = n - 8 * period
@@ -107,9 +130,19 @@ while n lt 40
   let bad = bad + e_in * (v(ch_in)[k] lt high) + (1 - e_in) * (v(ch_in)[k] gt low)
   let bad = bad + (v(clr)[k] gt low) + (v(clrb)[k] lt high)
   let phase_errors = phase_errors + (bad gt 0)
+  let e_x1 = floor((period + (s eq 7)) / 2)
+  let e_x1 = e_x1 - 2 * floor(e_x1 / 2)
+  let e_x2 = floor((period + (s gt 3)) / 2)
+  let e_x2 = e_x2 - 2 * floor(e_x2 / 2)
+  let bad = e_x1 * (v(ex1)[k] lt high) + (1 - e_x1) * (v(ex1)[k] gt low)
+  let bad = bad + (1 - e_x1) * (v(ex1b)[k] lt high) + e_x1 * (v(ex1b)[k] gt low)
+  let bad = bad + e_x2 * (v(ex2)[k] lt high) + (1 - e_x2) * (v(ex2)[k] gt low)
+  let bad = bad + (1 - e_x2) * (v(ex2b)[k] lt high) + e_x2 * (v(ex2b)[k] gt low)
+  let exch_errors = exch_errors + (bad gt 0)
   let n = n + 1
 end
 echo "phase_errors = $&phase_errors"
+echo "exch_errors = $&exch_errors"
 
 * reset (110 us), released before its first edge (125 us), released in slot 7 (135 us)
 let start_errors = 0
@@ -119,10 +152,13 @@ let low = 0.2 * v(vdd)[k]
 let start_errors = start_errors + (v(clr)[k] lt high) + (v(clrb)[k] gt low) + (v(p1)[k] gt low) + (v(p2)[k] gt low)
 let start_errors = start_errors + (v(p1b)[k] lt high) + (v(p2b)[k] lt high) + (v(wake)[k] gt low)
 let start_errors = start_errors + (v(ch_in)[k] lt high) + (v(ch_out)[k] gt low)
+let start_errors = start_errors + (v(ex1)[k] gt low) + (v(ex1b)[k] lt high) + (v(ex2)[k] gt low) + (v(ex2b)[k] lt high)
 let k = floor(125u / tstep + 0.5)
 let start_errors = start_errors + (v(clr)[k] lt high) + (v(p1)[k] gt low) + (v(p2)[k] gt low)
+let start_errors = start_errors + (v(ex1)[k] gt low) + (v(ex2)[k] gt low)
 let k = floor(135u / tstep + 0.5)
 let start_errors = start_errors + (v(clr)[k] gt low) + (v(clrb)[k] lt high) + (v(p1)[k] gt low) + (v(p2)[k] gt low)
+let start_errors = start_errors + (v(ex1)[k] gt low) + (v(ex2)[k] gt low)
 echo "start_errors = $&start_errors"
 
 * wake: low after the slot 3 and slot 4 pulses, set by the read edge of period 1, cleared by wake_clr
@@ -139,10 +175,11 @@ let k = floor(420u / tstep + 0.5)
 let wake_errors = wake_errors + (v(wake)[k] gt low)
 echo "wake_errors = $&wake_errors"
 
-* en low at 650 us clears at once, between clk edges
-let k = floor(652u / tstep + 0.5)
+* en low at 735 us clears at once, between clk edges
+let k = floor(737u / tstep + 0.5)
 let enable_errors = (v(clr)[k] lt high) + (v(clrb)[k] gt low) + (v(p1)[k] gt low) + (v(p2)[k] gt low)
 let enable_errors = enable_errors + (v(p1b)[k] lt high) + (v(p2b)[k] lt high)
+let enable_errors = enable_errors + (v(ex1)[k] gt low) + (v(ex1b)[k] lt high) + (v(ex2)[k] gt low) + (v(ex2b)[k] lt high)
 echo "enable_errors = $&enable_errors"
 .endc
 .end

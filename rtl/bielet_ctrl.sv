@@ -8,6 +8,10 @@ module bielet_ctrl (
     output logic p1b,
     output logic p2,
     output logic p2b,
+    output logic ex1,
+    output logic ex1b,
+    output logic ex2,
+    output logic ex2b,
     output logic clr,
     output logic clrb,
     output logic ch_in,
@@ -19,33 +23,56 @@ module bielet_ctrl (
   logic clear_n;
   assign clear_n = rst_n & en;
 
-  logic       run;
-  logic [2:0] slot;
-  logic [2:0] slot_next;
-  logic       p1_q;
-  logic       p2_q;
-  logic       ch_in_q;
-  logic       ch_out_q;
+  // the phase bits count the slots with two more bits a, b, all cleared to 0
+  // (slot 7): four resettable flops in place of a 3-bit counter and two
+  // phase registers, p1 and p2 still straight from their flops
+  //   slot     7    0    1    2    3    4    5    6
+  //   p1 p2  0 0  1 0  1 0  1 0  0 0  0 1  0 1  0 1
+  //   a  b   0 0  0 0  0 1  1 1  1 0  0 0  0 1  1 1
+  logic run;
+  logic p1_q;
+  logic p2_q;
+  logic a;
+  logic b;
+  logic ch_in_q;
+  logic ch_out_q;
+  logic ex1_q;
+  logic ex2_q;
 
-  // dead slot 7 holds until run is set
-  assign slot_next = slot + {2'b00, run};
+  logic slot3;
+  logic slot6;
+  assign slot3 = a & ~p1_q & ~p2_q;
+  assign slot6 = a & p2_q;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       run      <= 1'b0;
-      slot     <= 3'd7;
       p1_q     <= 1'b0;
       p2_q     <= 1'b0;
+      a        <= 1'b0;
+      b        <= 1'b0;
       ch_in_q  <= 1'b1;
       ch_out_q <= 1'b0;
+      ex1_q    <= 1'b0;
+      ex2_q    <= 1'b0;
     end else begin
       run      <= 1'b1;
-      slot     <= slot_next;
-      // p1 in slots 0-2, p2 in 4-6; ch_out turns into slot 4, ch_in into slot 7
-      p1_q     <= slot_next <= 3'd2;
-      p2_q     <= slot_next >= 3'd4 && slot_next <= 3'd6;
-      ch_in_q  <= ch_in_q ^ (slot == 3'd6);
-      ch_out_q <= ch_out_q ^ (slot == 3'd3);
+      // dead slot 7 holds until run is set
+      p1_q     <= ~a & (p1_q | (~p2_q & ~b & run));
+      p2_q     <= ~p1_q & (p2_q ^ a);
+      a        <= b & (p1_q | ~a);
+      b        <= (p1_q | p2_q) & ~a;
+      // ch_out turns into slot 4, ch_in into slot 7
+      ch_in_q  <= ch_in_q ^ slot6;
+      ch_out_q <= ch_out_q ^ slot3;
+      // exchange, cleared to 0, in odd periods (period 0 is the first after
+      // reset): ex2 into slot 4 (as ch_out falls), ex1 into slot 7 (as ch_in
+      // rises). Each holds two periods, and a cell keeps its roles from its set
+      // to its last read (mem1: p1 to p2; mem2: p2 to the end of slot 3).
+      // mem2 changes roles one sample before mem1: the error a pulse leaves
+      // is then the same at every pulse phase (same mean as in step)
+      ex1_q    <= ex1_q ^ (slot6 & ~ch_in_q);
+      ex2_q    <= ex2_q ^ (slot3 & ch_out_q);
     end
   end
 
@@ -54,6 +81,10 @@ module bielet_ctrl (
   assign p1b    = ~p1_q;
   assign p2     = p2_q;
   assign p2b    = ~p2_q;
+  assign ex1    = ex1_q;
+  assign ex1b   = ~ex1_q;
+  assign ex2    = ex2_q;
+  assign ex2b   = ~ex2_q;
   assign clrb   = run;
   assign clr    = ~run;
   assign ch_in  = ch_in_q;
@@ -62,7 +93,7 @@ module bielet_ctrl (
   // y is read on the edge that ends slot 3; the cmp synchroniser and the
   // 128-period mask go between cmp and wake_set
   logic wake_set;
-  assign wake_set = cmp & (slot == 3'd3);
+  assign wake_set = cmp & slot3;
 
   // the processor holds wake_clr high until wake falls
   logic wake_clear_n;
