@@ -10,33 +10,46 @@ XA vcm in in ta vcm vcn vdd vss sgc_gm w=84.22
 XBR vcm in rise tb vcm vcn vdd vss sgc_gm w=42.22
 XBF vcm in fall tb_fall vcm vcn vdd vss sgc_gm w=42.22
 
-* threshold line: two nbranches, ith/2 each; every mirror here is one long device where the
-* first cut stacked two or four of L = 20 (one L bin runs from 20 to 100 um)
-XNT1 ith ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XNT2 ith ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* threshold line: two nbranches, ith/2 each
+XNT1A ith ith nt1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNT1B nt1 ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNT2A ith ith nt2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNT2B nt2 ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * fall threshold, ith/2 sunk: fall rises past in once -I(in)/2 > ith/2
-XNF fall ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNF1 fall ith nf1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNF2 nf1 ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * pfet threshold line, ith/2
-XNP pth ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XPT1 pth pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XPT2 pth pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNP1 pth ith np1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNP2 np1 ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPT1A pth pth pt1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPT1B pt1 pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPT2A pth pth pt2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPT2B pt2 pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * rise threshold, ith/2 sourced: rise falls past in once I(in)/2 > ith/2
-XPR1 rise pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XPR2 rise pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPR1A rise pth pr1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPR1B pr1 pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPR2A rise pth pr2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPR2B pr2 pth vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * decision bias line, ith/4, apart from pth: on a shared line each output edge kicked pth
 * by 8 mV and out chattered
-XNB pbias ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=80 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNB1 pbias ith nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNB2 nb1 ith nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNB3 nb2 ith nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNB4 nb3 ith vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPB1 pbias pbias pb1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPB2 pb1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * decision pairs on (rise, in) and (fall, in), open loop: a few mV of pair offset is
 * picoamperes at these nodes
-XDRT dr_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDRT dr_tail pbias dr_t1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDRU dr_t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XDR1 dec_rise rise dr_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR2 dr_m in dr_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR3 dr_m dr_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDR4 dec_rise dr_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDFT df_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=40 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDFT df_tail pbias df_t1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDFU df_t1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XDF1 df_m fall df_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDF2 dec_fall in df_tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDF3 df_m df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,9 +58,15 @@ XDF4 dec_fall df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 * current-starved inverters: nfet switch against an ith/8 pull-up, so a decision node
 * resting mid-rail costs ith/8 at most
 XSR swr dec_rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRP swr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=80 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSRP1 swr pbias sr1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSRP2 sr1 pbias sr2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSRP3 sr2 pbias sr3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSRP4 sr3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSF swf dec_fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSFP swf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=80 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSFP1 swf pbias sf1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSFP2 sf1 pbias sf2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSFP3 sf2 pbias sf3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSFP4 sf3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * out: nand of the active-low switch nodes
 XOP1 out swr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,4 +79,12 @@ Cw1 in vss 10f
 Cw2 rise vss 3f
 Cw3 fall vss 3f
 Cw4 out vss 2f
+Cw5 nf1 vss 1f
+Cw6 nt1 vss 1f
+Cw7 nt2 vss 1f
+Cw8 np1 vss 1f
+Cw9 pt1 vss 1f
+Cw10 pt2 vss 1f
+Cw11 pr1 vss 1f
+Cw12 pr2 vss 1f
 .ends wake_cmp
