@@ -5,7 +5,8 @@ Tap gains of the five cores against their tail counts, tails from the bank, DC
 * go to ratios.txt, which meas/taps.tcl holds against design/abc.tcl's counts. Every output
 * goes through a 0 V probe into a summing node held by an A transconductor, as in the ladder.
 .include benches/fixture.inc
-.param tramp=100u tstep=600u tend=800u iu0={40n/8}
+.param tramp=100u tstep=600u iu0={40n/8}
+.csparam tend=800u
 * the ladder's cores: units m and the widths of sgc_ladder.spice
 .param m1=7 m2=8 m3=6 m4=8 m5=7
 
@@ -101,7 +102,7 @@ XLdn5 ndn5 l14 vcml vcnl vdd 0 taps_load w=17.72
 
 .control
 set num_threads=1
-tran 1u {tend} 0 5u
+tran 1u $&tend 0 5u
 foreach core 1 2 3 4 5
   meas tran fbp find i(vfb$core) at=590u
   meas tran fbm find i(vfb$core) at=790u

@@ -1,274 +1,209 @@
-* sgc_bias: bias bank, every output a ratio of I_u, the current drawn out of iref.
-* tb_fall_cmp, after vss, is the comparator's second B tail.
+* sgc_bias: bias bank. Every output is a count of identical units, 0.6/20 pfet sources and
+* 0.6/20 nfet sinks: an array of n units is one kit instance with mult=n m=n (ngspice
+* multiplies it exactly, and the kit's mismatch divides by sqrt(l*w*mult), so the array
+* has the spread of n units). A fraction n/k of I0 = I_u/8 = 5 nA is n units on line lk,
+* whose diode is 2k units fed by 2 units of n1: every ratio is a ratio of counts (a series
+* stack does not divide its current by its length, and the kit's L ends at 20.2 um).
+* Every unit sits under an lvt cascode, all in the kit's top W bin and scaled by the W law
+* (0.22 + 10.5 um per I0 pfet, 0.22 + 3.5 nfet), so one density and one V_SD for every unit
+* (cascodes in mixed bins put 0.1 to 0.3% between outputs of one line): pfet cascodes on
+* vpc, nfet cascodes on n1, whose diode is self-cascoded the same way.
+* Units 0.6 wide: 0.42 fails the model's check at ss. iref: I_u drawn out of the pin.
 .subckt sgc_bias iref trim_in2 trim_in1 trim_in0 trim_out2 trim_out1 trim_out0 iu1 iu2 iu3 iu4 iu5
 + tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5 ta_in tb_in ta_out tb_out
 + ta_cmp tb_cmp ith vcm vcn vdd vss tb_fall_cmp
 
-* all mirror devices W = 0.6: the kit's narrow-width shift (x1.9 here against W = 2)
-* moves with corner, so one width for all keeps ratios over corners; ratios come from
-* branch count and L. Unit branch: pfet2 at L = 20, I_u/4, gm/I ~13/V, 24 um2.
-* L values below are tuned at tt (stack offsets, V_SD of the loads)
+* pin diode: line l1 is the pin, iref (I0 a unit): 8 units, cascoded like every output on l1
+Xpin m_pin iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCpin iref vpc m_pin vdd sky130_fd_pr__pfet_01v8_lvt w=84.22 l=0.5 ad=24.42 as=24.42 pd=169 ps=169
+* vpc: vdd less one lvt 0.6/20 at I0; leaves the units ~0.2 V of V_SD
+Xvpcn vpc n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xvpcp vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* reference: pin diode, four unit branches
-Xref1 iref iref vdd sgc_bias_pfet2 l=20
-Xref2 iref iref vdd sgc_bias_pfet2 l=20
-Xref3 iref iref vdd sgc_bias_pfet2 l=20
-Xref4 iref iref vdd sgc_bias_pfet2 l=20
-* nfet line feed, I_u/2
-Xcopy1 nline iref vdd sgc_bias_pfet2 l=20
-Xcopy2 nline iref vdd sgc_bias_pfet2 l=20
+* nfet line n1, I0 a unit: 4 l1 units into a 4-unit diode, self-cascoded (the cascode's
+* gate on n1 too), so n1 also biases every nfet cascode
+Xn1f m_n1f iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCn1f n1 vpc m_n1f vdd sky130_fd_pr__pfet_01v8_lvt w=42.22 l=0.5 ad=12.24 as=12.24 pd=85.02 ps=85.02
+Xn1d m_n1d n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCn1d n1 n1 m_n1d vss sky130_fd_pr__nfet_01v8_lvt w=14.22 l=0.5 ad=4.124 as=4.124 pd=29.02 ps=29.02
 
-* nfet line, I_u/2: parts the pin from the tail line, so start-up has a copy of iref to
-* compare the tail line with; unit nbranch nfet2 L = 20, I_u/4, gm/I ~17/V
-Xnd1 nline nline vss sgc_bias_nfet2 l=20
-Xnd2 nline nline vss sgc_bias_nfet2 l=20
-* core references, I_u/4
-Xiu1 iu1 nline vss sgc_bias_nfet2 l=20.056
-Xiu2 iu2 nline vss sgc_bias_nfet2 l=20.056
-Xiu3 iu3 nline vss sgc_bias_nfet2 l=20.056
-Xiu4 iu4 nline vss sgc_bias_nfet2 l=20.056
-Xiu5 iu5 nline vss sgc_bias_nfet2 l=20.056
-* tail line feed, I_u/2
-Xfeed1 pline nline vss sgc_bias_nfet2 l=20
-Xfeed2 pline nline vss sgc_bias_nfet2 l=20
+* pfet lines lk, I0/k a unit: 2 n1 units into a 2k-unit diode
+Xl3f m_l3f n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCl3f l3 n1 m_l3f vss sky130_fd_pr__nfet_01v8_lvt w=7.22 l=0.5 ad=2.094 as=2.094 pd=15.02 ps=15.02
+Xl3d m_l3d l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=6 m=6
+XCl3d l3 vpc m_l3d vdd sky130_fd_pr__pfet_01v8_lvt w=21.22 l=0.5 ad=6.154 as=6.154 pd=43.02 ps=43.02
+Xl4f m_l4f n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCl4f l4 n1 m_l4f vss sky130_fd_pr__nfet_01v8_lvt w=7.22 l=0.5 ad=2.094 as=2.094 pd=15.02 ps=15.02
+Xl4d m_l4d l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCl4d l4 vpc m_l4d vdd sky130_fd_pr__pfet_01v8_lvt w=21.22 l=0.5 ad=6.154 as=6.154 pd=43.02 ps=43.02
+Xl5f m_l5f n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCl5f l5 n1 m_l5f vss sky130_fd_pr__nfet_01v8_lvt w=7.22 l=0.5 ad=2.094 as=2.094 pd=15.02 ps=15.02
+Xl5d m_l5d l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=10 m=10
+XCl5d l5 vpc m_l5d vdd sky130_fd_pr__pfet_01v8_lvt w=21.22 l=0.5 ad=6.154 as=6.154 pd=43.02 ps=43.02
 
-* tail line diode
-Xpd1 pline pline vdd sgc_bias_pfet2 l=19.936
-Xpd2 pline pline vdd sgc_bias_pfet2 l=19.936
+* tails, sources: n/k of I0 as n units on lk, one cascode an output
+* tup1: 11/3
+Xtup1_l3 m_tup1 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=11 m=11
+XCtup1 tup1 vpc m_tup1 vdd sky130_fd_pr__pfet_01v8_lvt w=38.72 l=0.5 ad=11.23 as=11.23 pd=78.02 ps=78.02
+* tdn1: 13/5
+Xtdn1_l5 m_tdn1 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=13 m=13
+XCtdn1 tdn1 vpc m_tdn1 vdd sky130_fd_pr__pfet_01v8_lvt w=27.52 l=0.5 ad=7.981 as=7.981 pd=55.62 ps=55.62
+* tup2: 11/4
+Xtup2_l4 m_tup2 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=11 m=11
+XCtup2 tup2 vpc m_tup2 vdd sky130_fd_pr__pfet_01v8_lvt w=29.095 l=0.5 ad=8.438 as=8.438 pd=58.77 ps=58.77
+* tdn2: 8/5
+Xtdn2_l5 m_tdn2 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCtdn2 tdn2 vpc m_tdn2 vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
+* tup3: 6/5
+Xtup3_l5 m_tup3 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=6 m=6
+XCtup3 tup3 vpc m_tup3 vdd sky130_fd_pr__pfet_01v8_lvt w=12.82 l=0.5 ad=3.718 as=3.718 pd=26.22 ps=26.22
+* tdn3: 7/5
+Xtdn3_l5 m_tdn3 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=7 m=7
+XCtdn3 tdn3 vpc m_tdn3 vdd sky130_fd_pr__pfet_01v8_lvt w=14.92 l=0.5 ad=4.327 as=4.327 pd=30.42 ps=30.42
+* tup4: 3/4
+Xtup4_l4 m_tup4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=3 m=3
+XCtup4 tup4 vpc m_tup4 vdd sky130_fd_pr__pfet_01v8_lvt w=8.095 l=0.5 ad=2.348 as=2.348 pd=16.77 ps=16.77
+* tdn4: 2/3
+Xtdn4_l3 m_tdn4 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCtdn4 tdn4 vpc m_tdn4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.22 l=0.5 ad=2.094 as=2.094 pd=15.02 ps=15.02
+* tup5: 4/5
+Xtup5_l5 m_tup5 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCtup5 tup5 vpc m_tup5 vdd sky130_fd_pr__pfet_01v8_lvt w=8.62 l=0.5 ad=2.5 as=2.5 pd=17.82 ps=17.82
+* tdn5: 5/3
+Xtdn5_l3 m_tdn5 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=5 m=5
+XCtdn5 tdn5 vpc m_tdn5 vdd sky130_fd_pr__pfet_01v8_lvt w=17.72 l=0.5 ad=5.139 as=5.139 pd=36.02 ps=36.02
+* ty1: 2/3
+Xty1_l3 m_ty1 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCty1 ty1 vpc m_ty1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.22 l=0.5 ad=2.094 as=2.094 pd=15.02 ps=15.02
+* ty2: 7/3
+Xty2_l3 m_ty2 l3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=7 m=7
+XCty2 ty2 vpc m_ty2 vdd sky130_fd_pr__pfet_01v8_lvt w=24.72 l=0.5 ad=7.169 as=7.169 pd=50.02 ps=50.02
+* ty3: 2/1
+Xty3_l1 m_ty3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCty3 ty3 vpc m_ty3 vdd sky130_fd_pr__pfet_01v8_lvt w=21.22 l=0.5 ad=6.154 as=6.154 pd=43.02 ps=43.02
+* ty4: 31/4
+Xty4_l4 m_ty4 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=31 m=31
+XCty4 ty4 vpc m_ty4 vdd sky130_fd_pr__pfet_01v8_lvt w=81.595 l=0.5 ad=23.66 as=23.66 pd=163.8 ps=163.8
+* ith: 8/5
+Xith_l5 m_ith l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCith ith vpc m_ith vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
+* ta_in: 16/1
+Xta_in_l1 m_ta_in iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+XCta_in ta_in vpc m_ta_in vdd sky130_fd_pr__pfet_01v8_lvt w=84.22 l=0.5 ad=24.42 as=24.42 pd=169 ps=169 mult=2 m=2
+* ta_cmp: 8/1
+Xta_cmp_l1 m_ta_cmp iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCta_cmp ta_cmp vpc m_ta_cmp vdd sky130_fd_pr__pfet_01v8_lvt w=84.22 l=0.5 ad=24.42 as=24.42 pd=169 ps=169
+* tb_cmp: 4/1
+Xtb_cmp_l1 m_tb_cmp iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCtb_cmp tb_cmp vpc m_tb_cmp vdd sky130_fd_pr__pfet_01v8_lvt w=42.22 l=0.5 ad=12.24 as=12.24 pd=85.02 ps=85.02
+* tb_fall_cmp: 4/1
+Xtb_fall_cmp_l1 m_tb_fall_cmp iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCtb_fall_cmp tb_fall_cmp vpc m_tb_fall_cmp vdd sky130_fd_pr__pfet_01v8_lvt w=42.22 l=0.5 ad=12.24 as=12.24 pd=85.02 ps=85.02
+* ta_out: 11/2 = 5 + 2/4
+Xta_out_l1 m_ta_out iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=5 m=5
+Xta_out_l4 m_ta_out l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCta_out ta_out vpc m_ta_out vdd sky130_fd_pr__pfet_01v8_lvt w=57.97 l=0.5 ad=16.81 as=16.81 pd=116.5 ps=116.5
+* tb_in: base 0.9 x 16 = 14 + 2/5, legs below
+Xtb_in_l1 m_tb_in iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=14 m=14
+Xtb_in_l5 m_tb_in l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCtb_in tb_in vpc m_tb_in vdd sky130_fd_pr__pfet_01v8_lvt w=75.82 l=0.5 ad=21.99 as=21.99 pd=152.2 ps=152.2 mult=2 m=2
+* tb_out: base 8.5 = 8 + 2/4, legs below (code 4 = 19/2 exact)
+Xtb_out_l1 m_tb_out iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+Xtb_out_l4 m_tb_out l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCtb_out tb_out vpc m_tb_out vdd sky130_fd_pr__pfet_01v8_lvt w=89.47 l=0.5 ad=25.95 as=25.95 pd=179.5 ps=179.5
 
-* start-up: pull-down (~5 I_u) on the tail line while its copy is below 0.6 of the feed's.
-* The sense lags the ramp, so it lets go at 100-102%; a 0.8 threshold let go at 113-118%
-Xsense sense pline vdd sgc_bias_pfet2 l=20
-Xthreshold sense nline vss sgc_bias_nfet4 l=16.75
-XSUP start sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSUN start sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPULL pline start pdrop vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XPULLS pdrop nline vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* trim legs: leg -> cascode -> tb while its bit is high; a bit low opens the dump,
+* which pulls m_ below the cascode's gate and turns it off
+* leg_in0: 0.025 x 16 = 2/5
+Xleg_in0 m_leg_in0 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCleg_in0 tb_in vpc m_leg_in0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XDleg_in0 m_leg_in0 trim_in0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leg_in1: 4/5
+Xleg_in1 m_leg_in1 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCleg_in1 tb_in vpc m_leg_in1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.62 l=0.5 ad=2.5 as=2.5 pd=17.82 ps=17.82
+XDleg_in1 m_leg_in1 trim_in1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leg_in2: 8/5
+Xleg_in2 m_leg_in2 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCleg_in2 tb_in vpc m_leg_in2 vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
+XDleg_in2 m_leg_in2 trim_in2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leg_out0: 1/4 (0.2375 wanted)
+Xleg_out0 m_leg_out0 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XCleg_out0 tb_out vpc m_leg_out0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XDleg_out0 m_leg_out0 trim_out0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leg_out1: 2/4 (0.475)
+Xleg_out1 m_leg_out1 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCleg_out1 tb_out vpc m_leg_out1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XDleg_out1 m_leg_out1 trim_out1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leg_out2: 1 (0.95)
+Xleg_out2 m_leg_out2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XCleg_out2 tb_out vpc m_leg_out2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.72 l=0.5 ad=3.109 as=3.109 pd=22.02 ps=22.02
+XDleg_out2 m_leg_out2 trim_out2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vcm: replica of sgc_gm's load-mirror input (M3 under M5) at I_u/2, one side of a unit
-* cell, so vcm = d1 of a unit transconductor and both pair drains see one V_DS; tails sit
-* at vcm + 0.35 to 0.45 V. Output resistance ~1.7 MOhm (1/gm at 20 nA)
-Xvcmfeed1 vcm pline vdd sgc_bias_pfet2 l=20
-Xvcmfeed2 vcm pline vdd sgc_bias_pfet2 l=20
-XVC vcm vcn vr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVD vr vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 pF: switch charge lands on vcm every phase (2 pF left 3 mV of ripple)
-XCVCM1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCVCM2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* vcm start-up: ~10 pF of gates and cap from I_u/2 take ~200 us, so a short pfet charges
-* vcm (~5 I_u) until a copy of the replica's lower device sinks its I_u/12 sense, ~60 mV
-* below the final value
-Xvcmsense vready pline vdd sgc_bias_pfet6 l=20
-XVS vready vcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVBOOST vboost pline vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XVBOOSTS vcm vready vboost vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* core references, sinks: the core's whole current, m units of I0 on n1
+Xiu1 m_iu1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=7 m=7
+XCiu1 iu1 n1 m_iu1 vss sky130_fd_pr__nfet_01v8_lvt w=24.72 l=0.5 ad=7.169 as=7.169 pd=50.02 ps=50.02
+Xiu2 m_iu2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCiu2 iu2 n1 m_iu2 vss sky130_fd_pr__nfet_01v8_lvt w=28.22 l=0.5 ad=8.184 as=8.184 pd=57.02 ps=57.02
+Xiu3 m_iu3 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=6 m=6
+XCiu3 iu3 n1 m_iu3 vss sky130_fd_pr__nfet_01v8_lvt w=21.22 l=0.5 ad=6.154 as=6.154 pd=43.02 ps=43.02
+Xiu4 m_iu4 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XCiu4 iu4 n1 m_iu4 vss sky130_fd_pr__nfet_01v8_lvt w=28.22 l=0.5 ad=8.184 as=8.184 pd=57.02 ps=57.02
+Xiu5 m_iu5 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=7 m=7
+XCiu5 iu5 n1 m_iu5 vss sky130_fd_pr__nfet_01v8_lvt w=24.72 l=0.5 ad=7.169 as=7.169 pd=50.02 ps=50.02
 
-* vcn: long nfet diode at I_u/4, 0.65 V tt, 0.69 V ss_cold, 0.60 V ff_hot: the window
-* keeping sgc_gm's M3..M6 saturated from 2 to 62 nA a side
-Xvcnfeed vcn pline vdd sgc_bias_pfet2 l=20
-Xvcn vcn vcn vss sgc_bias_nfet4 l=20
-* vcn start-up: ~2.5 pF of cascode gates take ~250 us from I_u/4, so a short pfet
-* charges vcn (~10 I_u) until a copy of its diode carries a third of its current
-Xvcnsense ready pline vdd sgc_bias_pfet6 l=20
-Xvcncopy ready vcn vss sgc_bias_nfet5 l=20
-XBOOST boost pline vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XBOOSTS vcn ready boost vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* vcn: copy of sgc_gm's load (cascode over its four-device stack) at 2 I0 with both
+* gates on vcn; the feed needs no cascode (1% of current is 0.3 mV here)
+Xvcnf vcn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XVN5 vcn vcn vn1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XVNa vn1 vcn vn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVNb vn2 vcn vn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVNc vn3 vcn vn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVNd vn4 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* trim line, I_u/10: legs below I_u/10 would need over eight series devices on the tail line
-Xtrimfeed tline nline vss sgc_bias_nfet5 l=20
-Xtd1 tline tline vdd sgc_bias_pfet2 l=20
-Xtd2 tline tline vdd sgc_bias_pfet2 l=20
-Xtd3 tline tline vdd sgc_bias_pfet2 l=20
-Xtd4 tline tline vdd sgc_bias_pfet2 l=20
+* vcm: replica of a unit sgc_gm's mirror input d1 at 4 I0 (20 nA a side): cascode on vcn
+* over the four-device stack, diode on vr. Dn (two in parallel, 8 I0) and Dp (4 I0) shift
+* vr up and down by one V_GS; Mn (one Dn) and Mp (one Dp) put vr back on vcm as a push-pull
+* follower, 20 nA quiescent, that drives the ~50 pF of cascode gates from either rail
+Xgnf gn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+XDn gn gn vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XVR5 vr vcn vr1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XVRa vr1 vr vr2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVRb vr2 vr vr3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVRc vr3 vr vr4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVRd vr4 vr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* wells on sources: no body effect between Dp and Mp
+XDp gp gp vr vr sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xgps gp n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XMn vdd gn vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp vss gp vcm vcm sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* tails, ratio to I_u, pre-compensated for sgc_gm's gain against tail current;
-* pfet L stays <= 20 (the kit's last bin)
-* tup1 0.4973
-Xtup11 tup1 pline vdd sgc_bias_pfet3 l=13.414
-Xtup12 tup1 pline vdd sgc_bias_pfet3 l=13.414
-* tdn1 0.3302
-Xtdn1 tdn1 pline vdd sgc_bias_pfet2 l=15.143
-* ty1 0.1548
-Xty1 ty1 pline vdd sgc_bias_pfet4 l=16.224
-* tup2 0.3302
-Xtup2 tup2 pline vdd sgc_bias_pfet2 l=15.143
-* tdn2 0.1778
-Xtdn2 tdn2 pline vdd sgc_bias_pfet3 l=18.773
-* ty2 0.5171
-Xty21 ty2 pline vdd sgc_bias_pfet2 l=19.342
-Xty22 ty2 pline vdd sgc_bias_pfet2 l=19.342
-* tup3 0.1778
-Xtup3 tup3 pline vdd sgc_bias_pfet3 l=18.773
-* tdn3 0.1292
-Xtdn3 tdn3 pline vdd sgc_bias_pfet4 l=19.444
-* ty3 0.6016
-Xty31 ty3 pline vdd sgc_bias_pfet2 l=16.622
-Xty32 ty3 pline vdd sgc_bias_pfet2 l=16.622
-* tup4 0.1292
-Xtup4 tup4 pline vdd sgc_bias_pfet4 l=19.444
-* tdn4 0.0833
-Xtdn4 tdn4 pline vdd sgc_bias_pfet7 l=17.410
-* ty4 3.0804
-Xty41 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty42 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty43 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty44 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty45 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty46 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty47 ty4 pline vdd sgc_bias_pfet2 l=12.974
-Xty48 ty4 pline vdd sgc_bias_pfet2 l=12.974
-* tup5 0.0833
-Xtup5 tup5 pline vdd sgc_bias_pfet7 l=17.410
-* tdn5 0.5812
-Xtdn51 tdn5 pline vdd sgc_bias_pfet2 l=17.206
-Xtdn52 tdn5 pline vdd sgc_bias_pfet2 l=17.206
-* ta_in 2.0
-Xta_in1 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in2 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in3 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in4 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in5 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in6 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in7 ta_in pline vdd sgc_bias_pfet2 l=20
-Xta_in8 ta_in pline vdd sgc_bias_pfet2 l=20
-* tb_in 1.8, base, legs below
-Xtb_in1 tb_in pline vdd sgc_bias_pfet2 l=16.656
-Xtb_in2 tb_in pline vdd sgc_bias_pfet2 l=16.656
-Xtb_in3 tb_in pline vdd sgc_bias_pfet2 l=16.656
-Xtb_in4 tb_in pline vdd sgc_bias_pfet2 l=16.656
-Xtb_in5 tb_in pline vdd sgc_bias_pfet2 l=16.656
-Xtb_in6 tb_in pline vdd sgc_bias_pfet2 l=16.656
-* ta_out 1.0
-Xta_out1 ta_out pline vdd sgc_bias_pfet2 l=20
-Xta_out2 ta_out pline vdd sgc_bias_pfet2 l=20
-Xta_out3 ta_out pline vdd sgc_bias_pfet2 l=20
-Xta_out4 ta_out pline vdd sgc_bias_pfet2 l=20
-* tb_out 0.9, base, legs below
-Xtb_out1 tb_out pline vdd sgc_bias_pfet2 l=16.654
-Xtb_out2 tb_out pline vdd sgc_bias_pfet2 l=16.654
-Xtb_out3 tb_out pline vdd sgc_bias_pfet2 l=16.654
-* ta_cmp 1.0
-Xta_cmp1 ta_cmp pline vdd sgc_bias_pfet2 l=20
-Xta_cmp2 ta_cmp pline vdd sgc_bias_pfet2 l=20
-Xta_cmp3 ta_cmp pline vdd sgc_bias_pfet2 l=20
-Xta_cmp4 ta_cmp pline vdd sgc_bias_pfet2 l=20
-* tb_cmp 0.5
-Xtb_cmp1 tb_cmp pline vdd sgc_bias_pfet2 l=20
-Xtb_cmp2 tb_cmp pline vdd sgc_bias_pfet2 l=20
-* tb_fall_cmp 0.5
-Xtb_fall_cmp1 tb_fall_cmp pline vdd sgc_bias_pfet2 l=20
-Xtb_fall_cmp2 tb_fall_cmp pline vdd sgc_bias_pfet2 l=20
-* ith 0.2
-Xith ith pline vdd sgc_bias_pfet3 l=16.703
+* start-up: pulls that act only toward the working point and only while a line's sense
+* unit carries less than a count from the line it derives from (every line is a diode fed
+* by counts from iref, so there is one state; the pulls are for speed).
+* sn high while 2 n1 units sink less than one l1 unit: n1 follows sn up, and vpc (~5 pF of
+* cascode gates, one unit to pull it) is pulled down; a low vpc only costs cascode headroom
+Xsnp sn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xsnn sn n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XPUN1 vdd sn n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDPC vpc sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sv high while one lvt 0.6/20 on vcn sinks less than one l1 unit (at the working point it
+* sinks ~8 I0, so it trips ~75 mV below vcn): vcn follows sv up
+Xsvp sv iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xsvn sv vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPUVN vdd sv vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sp low while 8 l5 units source less than one n1 unit sinks (l5 is the most loaded
+* line): lvt pfets on sp pull l3, l4, l5 down until it trips (no inverter: nfet pulls on
+* its output leaked 0.03% of a line at ff_hot)
+Xspp sp l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
+Xspn sp n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPD3 vss sp l3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD4 vss sp l4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD5 vss sp l5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* trim legs through series pfet switches, on while the bit is high; code 4 = 1.000
-* trim_in0: 0.05 I_u
-Xleg_in0_1 leg_in0 tline vdd sgc_bias_pfet2 l=20
-Xleg_in0_2 leg_in0 tline vdd sgc_bias_pfet2 l=20
-XSW_in0 tb_in trimb_in0 leg_in0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_in0 trimb_in0 trim_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_in0 trimb_in0 trim_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim_in1: 0.1 I_u
-Xleg_in1 leg_in1 pline vdd sgc_bias_pfet6 l=16.667
-XSW_in1 tb_in trimb_in1 leg_in1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_in1 trimb_in1 trim_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_in1 trimb_in1 trim_in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim_in2: 0.2 I_u
-Xleg_in2 leg_in2 pline vdd sgc_bias_pfet3 l=16.716
-XSW_in2 tb_in trimb_in2 leg_in2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_in2 trimb_in2 trim_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_in2 trimb_in2 trim_in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim_out0: 0.025 I_u
-Xleg_out0_1 leg_out0 tline vdd sgc_bias_pfet2 l=20
-XSW_out0 tb_out trimb_out0 leg_out0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_out0 trimb_out0 trim_out0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_out0 trimb_out0 trim_out0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim_out1: 0.05 I_u
-Xleg_out1_1 leg_out1 tline vdd sgc_bias_pfet2 l=20
-Xleg_out1_2 leg_out1 tline vdd sgc_bias_pfet2 l=20
-XSW_out1 tb_out trimb_out1 leg_out1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_out1 trimb_out1 trim_out1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_out1 trimb_out1 trim_out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim_out2: 0.1 I_u
-Xleg_out2 leg_out2 pline vdd sgc_bias_pfet6 l=16.953
-XSW_out2 tb_out trimb_out2 leg_out2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIP_out2 trimb_out2 trim_out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIN_out2 trimb_out2 trim_out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads, estimated: the tail line runs along the ladder
-Cw1 pline vss 200f
-Cw2 nline vss 100f
-Cw3 iref vss 20f
+* wire loads, estimated: the lines run along the ladder
+Cw1 l5 vss 200f
+Cw2 iref vss 100f
+Cw3 n1 vss 100f
+Cw4 l3 vss 100f
+Cw5 l4 vss 100f
 .ends sgc_bias
-
-* 2 series pfet, W = 0.6, L = l each
-.subckt sgc_bias_pfet2 d g vdd l=20
-XM1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 d g s1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_pfet2
-
-* 3 series pfet, W = 0.6, L = l each
-.subckt sgc_bias_pfet3 d g vdd l=20
-XM1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 d g s2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_pfet3
-
-* 4 series pfet, W = 0.6, L = l each
-.subckt sgc_bias_pfet4 d g vdd l=20
-XM1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 s3 g s2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 d g s3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_pfet4
-
-* 6 series pfet, W = 0.6, L = l each
-.subckt sgc_bias_pfet6 d g vdd l=20
-XM1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 s3 g s2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 s4 g s3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM5 s5 g s4 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM6 d g s5 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_pfet6
-
-* 7 series pfet, W = 0.6, L = l each
-.subckt sgc_bias_pfet7 d g vdd l=20
-XM1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 s3 g s2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 s4 g s3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM5 s5 g s4 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM6 s6 g s5 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM7 d g s6 vdd sky130_fd_pr__pfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_pfet7
-
-* 2 series nfet, W = 0.6, L = l each
-.subckt sgc_bias_nfet2 d g vss l=20
-XM1 s1 g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 d g s1 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_nfet2
-
-* 3 series nfet, W = 0.6, L = l each
-.subckt sgc_bias_nfet3 d g vss l=20
-XM1 s1 g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 d g s2 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_nfet3
-
-* 4 series nfet, W = 0.6, L = l each
-.subckt sgc_bias_nfet4 d g vss l=20
-XM1 s1 g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 s3 g s2 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 d g s3 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_nfet4
-
-* 5 series nfet, W = 0.6, L = l each
-.subckt sgc_bias_nfet5 d g vss l=20
-XM1 s1 g vss vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM2 s2 g s1 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM3 s3 g s2 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM4 s4 g s3 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-XM5 d g s4 vss sky130_fd_pr__nfet_01v8 w=0.6 l={l} ad=0.174 as=0.174 pd=1.78 ps=1.78
-.ends sgc_bias_nfet5
