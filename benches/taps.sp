@@ -103,13 +103,16 @@ XLdn5 ndn5 l14 vcml vcnl vdd 0 taps_load w=17.72
 .control
 set num_threads=1
 tran 1u $&tend 0 5u
+* core 5 has no y tap of its own: its dn tap is its y tap
 foreach core 1 2 3 4 5
   meas tran fbp find i(vfb$core) at=590u
   meas tran fbm find i(vfb$core) at=790u
-  foreach tap up dn y
-    if ($core = 5) & ($tap = y)
-      continue
-    end
+  if $core < 5
+    set taps = ( up dn y )
+  else
+    set taps = ( up dn )
+  end
+  foreach tap $taps
     meas tran tp find i(v$tap$core) at=590u
     meas tran tm find i(v$tap$core) at=790u
     let r = (tp - tm)/(fbp - fbm)

@@ -106,3 +106,52 @@ Seen: peak_ratio 11.97 at 27 C (4.94 at 70 C): the 10 kHz run's output drifted f
 -36 nA and stayed there, in the pulse run and the twin alike (CI run). Cause: reset was released
 at the end of the supply ramp, while the bank's vcm was still settling. Fix: both full-IP benches
 release reset 400 us after the ramp. Not rerun to its end yet.
+
+## Long devices and series stacks do not divide a current
+Seen: a comparator mirror drawn as one nfet_01v8 of L = 40 stopped the full-IP run with "could
+not find a valid modelname" (lead smoke run of the full IP, tt). A stack of five 0.6/20 pfets
+carried 1.15, 1.12 and 1.18 times a fifth of one device's current at tt, ss_cold and ff_hot, and
+a stack of two 1/20 pfets 0.58 of one device (scratch DC runs, signoff's model set). Cause: the
+model set that signoff simulates bins L only up to 20.2 um, and a stack's lower devices work in
+triode, so a stack is not a device of k times the length. The plan's premise (every L bin to
+100 um, one long device in place of a stack) holds for another copy of the models only. Fix:
+every ratio is a ratio of counts of identical units in parallel; a fraction n/k is n units on a
+line whose unit current is I0/k, itself set by a count ratio; identical stacks remain only where
+they face each other (load mirrors, the local quad). The local diode of each core became one quad
+device, so I_A = I(iu) exactly.
+
+## Unit arrays as separate instances
+Seen: the counted bank first had 468 MOSFETs and bias_dc took 31.8 CPU-s at tt. Fix: an array of
+n identical units is one kit device with mult=n m=n (nominally exact: m=3 read 3.000 of m=1 at
+tt; the kit's mismatch term divides by sqrt(l w mult), so the array has the statistics of n
+units in one draw); 124 MOSFETs, 9.1 CPU-s (helper runs of bias_dc, tt).
+
+## Rounded tail counts 0.30% from h
+Seen: with the output cell's gain at 7/4 no set of counts came within 0.3% NRMS of h (best
+0.304%, design/abc.tcl). Cause: c1 and c5 land between fractions of small denominators. Fix: an
+output gain of 19/11 (out-cell halves of 11/4 and 19/4 units) moves the y taps onto better
+fractions: 0.180%.
+
+## Peak-time ratio of 5 by construction
+Seen: the scale bench read y[k] to period 20 after a pulse in period 4, so the peak search covered
+k = 1 to 8 while h peaks at k = 11; both clocks then returned the same truncated index and the
+ratio of delays was 5 whatever the circuit did (code reading; the CI figures 5.06 and 4.95 of the
+first landing carry no information). Fix: the run continues to k = 31 and a largest sample at the
+end of the searched half is an error (tcltest peak-truncated).
+
+## Loop gain 1% low from output conductance
+Seen: loop4 gave 0.99096 at tt, 0.98827 at ss_cold and 0.98565 at ff_hot per period with the
+exchange running (helper runs, first revision-2 core). Cause: about 0.9 nS (1.5 nS at ff_hot) at
+each transconductor output against a G_m of about 0.6 uS, four outputs on a loop's two summing
+nodes; neither the exchange nor the time step. Fix: see the core's entry for the second pass.
+
+## Cascodes in other model bins skew a line
+Seen: bank outputs on one line spread by 0.1 to 0.3% while every cascode was 1.25 um per I0.
+Cause: cascodes in different W bins ran at different gate voltages. Fix: every cascode follows
+the width law of the pairs, inside the top W bin.
+
+## Output pair without V_SD at ff_hot
+Seen: with L = 1 pairs and L = 0.35 cascodes the output cascode had 0.04 to 0.06 V at ff_hot and
+the B/A ratio spread 2.3% over the taps' currents. Cause: the output sits at vcm, so the pair's
+V_SG must cover both drops. Fix: body on vdd, pair L = 1.8, cascode L = 0.42; worst pair V_SD
+0.131 V at ss_cold, B/A spread 0.55%.
