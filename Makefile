@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
-.PHONY: all ir10k test tcltest signoff abc ir-mismatch
+.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings
 
 all: doc/ir10k_tt.png
 
@@ -29,6 +29,10 @@ ir-mismatch:
 		-title "IR error over mismatch" \
 		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 		-out doc/mismatch.md
+
+# each block's shortest bench at the crossings of the ranges; not part of CI
+crossings:
+	tclsh flow/crossings.tcl
 
 test: tcltest ctrl-check signoff
 

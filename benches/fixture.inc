@@ -15,8 +15,9 @@ Xbank iref ti2 ti1 ti0 to2 to1 to0 iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 t
 + sgc_bias
 .ends fixture_bias
 
-* phase drive as the logic gives it: 2 kOhm outputs, 2 ns edges; T and the slot times are params
-.subckt fixture_phases p1 p1b p2 p2b clr clrb vdd vss
+* phase drive as the logic gives it: 2 kOhm outputs, 2 ns edges; T and the slot times are params;
+* ex1 ex1b ex2 ex2b follow clrb
+.subckt fixture_phases p1 p1b p2 p2b clr clrb ex1 ex1b ex2 ex2b vdd vss
 vp1 p1s vss pulse(0 {vdd} {t0} 2n 2n {3*T/8-2n} {T})
 vp1b p1bs vss pulse({vdd} 0 {t0} 2n 2n {3*T/8-2n} {T})
 vp2 p2s vss pulse(0 {vdd} {t0+T/2} 2n 2n {3*T/8-2n} {T})
@@ -29,4 +30,13 @@ r3 p2s p2 2k
 r4 p2bs p2b 2k
 r5 clrs clr 2k
 r6 clrbs clrb 2k
+* exchange bits: ex1 flips at the start of slot 7, ex2 with p2 (slot 4), every second period
+vex1 ex1s vss pulse(0 {vdd} {t0+7*T/8} 2n 2n {2*T-2n} {4*T})
+vex1b ex1bs vss pulse({vdd} 0 {t0+7*T/8} 2n 2n {2*T-2n} {4*T})
+vex2 ex2s vss pulse(0 {vdd} {t0+T/2} 2n 2n {2*T-2n} {4*T})
+vex2b ex2bs vss pulse({vdd} 0 {t0+T/2} 2n 2n {2*T-2n} {4*T})
+r7 ex1s ex1 2k
+r8 ex1bs ex1b 2k
+r9 ex2s ex2 2k
+r10 ex2bs ex2b 2k
 .ends fixture_phases

@@ -1,29 +1,42 @@
-Current gain of one SGC memory cell and its B transconductor, tails from the bank
-* incremental gain from +0.25 to -0.25 I_u, so the pair offsets (chopped in the ladder) drop out
+Current gain of one core's two memory cells in one period, loop open, quad tails from the bank's iu
+* exchange bits held low (X is A, Y is B in both cells); incremental from +0.25 to -0.25 I_u,
+* so the pair offsets (chopped in the ladder) drop out. ratio = |d ofb| / d in over mem1 and mem2
 .include benches/fixture.inc
-.param T=100u t0=500u iu=40n
+.param T=100u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})
 Xbias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5
 + ta_in tb_in ta_out tb_out ta_cmp tb_cmp ith vcm vcn vdd 0 tb_fall_cmp fixture_bias
-Xph p1 p1b p2 p2b clr clrb vdd 0 fixture_phases
+Xph p1 p1b p2 p2b clr clrb ex1f ex1bf ex2f ex2bf vdd 0 fixture_phases
+* exchange bits held
+vex ex 0 0
+rex ex exr 2k
+vexb exb 0 {vdd}
+rexb exb exbr 2k
+cxf1 ex1f 0 10f
+cxf2 ex1bf 0 10f
+cxf3 ex2f 0 10f
+cxf4 ex2bf 0 10f
 
-iin 0 in pwl(0 {0.25*iu} {t0+7*T/8} {0.25*iu} {t0+7*T/8+1u} {-0.25*iu})
+iin 0 in pwl(0 {0.25*iu} {t0+15*T/8} {0.25*iu} {t0+15*T/8+1u} {-0.25*iu})
 rin in 0 1g
 cin in 0 1p
-Xmem in in hp hn p1 p1b clr clrb vcm ta_out vcn vdd 0 sgc_mem
-XB hp hn out tb_out vcm vcn vdd 0 sgc_gm
+Xcore in ofb up dn y p1 p1b p2 p2b exr exbr exr exbr clr clrb iu2 vcm vcn tup2 tdn2 ty2 vdd 0
++ sgc_core wa=84.22 wup=29.095 wdn=17.02 wy=24.72
 
-* next stage
-vout out out_l 0
-Xnext out_l out_l n1 n2 p2 p2b clr clrb vcm ta_in vcn vdd 0 sgc_mem
+* next stages: the A transconductors that the taps feed
+vout ofb ofb_l 0
+Xlf vcm ofb_l ofb_l ta_out vcm vcn vdd 0 sgc_gm w=84.22
+Xlu vcm up up ta_cmp vcm vcn vdd 0 sgc_gm w=84.22
+Xld vcm dn dn tb_cmp vcm vcn vdd 0 sgc_gm w=42.22
+Xly vcm y y tb_out vcm vcn vdd 0 sgc_gm w=75.82
 
 .control
 set num_threads=1
-tran 0.5u 700u 0 2u
-meas tran i_pos find i(vout) at=590u
-meas tran i_neg find i(vout) at=690u
-let ratio = (i_pos-i_neg)/(0.5*40n)
+tran 0.5u 1350u 0 2u
+meas tran i_pos find i(vout) at=1245u
+meas tran i_neg find i(vout) at=1345u
+let ratio = abs(i_pos-i_neg)/(0.5*40n)
 echo "ratio = $&ratio"
 .endc
 .end

@@ -8,6 +8,8 @@ Bielet impulse response at a 10 kHz sample clock, with its pulse-free twin
 .include ip/bielet.spice
 .include benches/fixture_ip.inc
 
+* KLU: the sparse solver spent ten times longer factoring the full IP
+.options klu
 .param tramp=100u
 .param T=100u tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=8 iu=40n upulse={0.4*iu}
 .csparam t1={t0+(k0+1)*T+4*tclk-1u}

@@ -6,6 +6,8 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 .include ip/bielet.spice
 .include benches/fixture_ip.inc
 
+* KLU: the sparse solver spent ten times longer factoring the full IP
+.options klu
 .param tramp=100u
 .param T=100u tclk={T/8} iu=40n
 .csparam tstart={tramp}

@@ -8,6 +8,8 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 .include benches/fixture_ip.inc
 
 .param Tfast=100u Tslow=500u
+* KLU: the sparse solver spent ten times longer factoring the full IP
+.options klu
 .param tramp=100u
 .param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 iu=40n upulse={0.4*iu} tread={T/100}
 .csparam t1={t0+(k0+1)*T+4*tclk-tread}

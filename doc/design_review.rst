@@ -126,3 +126,76 @@ Second reading of the plan (S1 to S5)
        slot 3 after ``wake_clr`` falls.
      - ``ctrl_wake`` row (kit cells at transistor level, wake_clr driven through 10 kOhm); a test
        with ``wake_clr`` asynchronous to ``clk`` around the model is pending (``ctrl_tb``).
+
+Review of the first landing (R10 to R19)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R10
+     - A fixed-size pair read 1.156 of its tail ratio at 3.9 nA and 0.929 at 110 nA; tails
+       pre-compensated at tt did not hold with the bank or at the corners.
+     - serious
+     - Every pair and its cascodes is the unit scaled in W by its tail count (W = 0.22 + 10.5 n
+       um for n units of I_u/8), inside the 7 to 100 um bin; design/abc.tcl chooses the counts
+       from the free state scaling (0.180% NRMS from h after rounding).
+     - tcltest ``counts-*`` and ``ladder-*``; ``tap_gains`` row (taps bench, every corner).
+   * - R11
+     - Loop-gain sigma of 1.2% a state gives about 15.6% mean NRMS while the nominal rows pass.
+     - serious
+     - Each memory cell's two transconductors exchange roles every second period (ex1 at slot
+       7, ex2 at slot 4), each tail staying with its transconductor.
+     - ``loop_gain_spread`` row (loop4, 30 seeds); tcltest ``exchange-*``; ``ctrl_exchange``.
+   * - R12
+     - Bank ratios were tuned lengths of W = 0.6 stacks; 267 of the IP's 1,300 MOSFETs.
+     - serious
+     - Ratios are counts of identical units in parallel, one kit device with mult=n m=n an
+       array; fractions on lines set by count ratios. The plan's one long device in place of a
+       stack is not available: the model set signoff uses bins L to 20.2 um only, and a stack
+       does not divide its current (doc/failures.md).
+     - ``tap_gains`` row; the bank's MOSFET count (124).
+   * - R13
+     - The bank had a second DC state at ff_hot (vcm 0.28 V, vcn 0.40 V).
+     - serious
+     - Every bank node is a diode fed from iref, with start-up pulls released by senses.
+     - ``bank_start_vcm`` and ``bank_start_vcn`` rows (starts from 0 V and from vdd).
+   * - R14
+     - ir10k took 45 to 48 CPU-minutes a corner; CI about an hour.
+     - serious
+     - KLU for the full-IP decks; counted bank arrays as one device each; the logic's smaller
+       slot counter. The 10 CPU-minute target for 70 periods is not met.
+     - CPU figures in the closing note; ``cpu_budget`` pending.
+   * - R15
+     - The fb tail trim held at tt only and blocked the exchange.
+     - minor
+     - Dropped; both transconductors of a cell are identical.
+     - ``loop_gain_typ`` and ``loop_gain`` rows.
+   * - R16
+     - The settling budget left out the load mirror's pole (tau_m 5.5 us).
+     - serious
+     - Loads of four 0.6/20 nfet_01v8_lvt in series, tau_m 2.3 us at a 45 nA tail; a step
+       mode in the loop bench.
+     - ``loop_settling`` row (every corner).
+   * - R17
+     - The exchange leaves a first-order error that depends on the pulse's phase modulo 4.
+     - serious
+     - Budgeted; the model must carry the pulse's phase (the model is not built yet).
+     - tcltest ``exchange-pulse-phase``; the model's yield run is pending.
+   * - R18
+     - The CPU table assumed half the landed rate, before revision 2's added devices.
+     - serious
+     - Measured again on the revision-2 IP (closing note).
+     - CI's wall time and CPU-minutes in the closing note.
+   * - R19
+     - The idle twin swung to -6.4 nA after the clear and settled at +2.4 nA DC, so the pulse
+       never crossed the threshold at tt.
+     - serious
+     - ir10k prints the idle twin's largest magnitude and its DC and fs/2 parts.
+     - ``idle_peak``, ``idle_dc`` and ``idle_ripple`` rows; ``wake_on_pulse``.

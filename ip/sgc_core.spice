@@ -1,35 +1,32 @@
-* sgc_core: chopped SGC integrator. mem1 samples the summing node `in` in p1, B1 copies it into
-* mem2, which samples in p2 and holds the state z; taps read mem2's hold pair:
-*   ofb = -z (loop, wired back to `in` by the ladder), oup = +I(tup)/I_u z,
-*   odn = -I(tdn)/I_u z, oy = +I(ty)/I_u z; every tap sources current into a node near vcm.
-* iu: local reference, the bank sinks I_u/4 from it
-.subckt sgc_core in ofb oup odn oy p1 p1b p2 p2b clr clrb iu vcm vcn tup tdn ty vdd vss
+* sgc_core: chopped SGC integrator. mem1 samples the summing node `in` in p1 and its B
+* (straight) feeds mem2's summing node n2; mem2 samples n2 in p2 and holds the state z; its B
+* (crossed) is the loop tap. Taps read mem2's hold pair:
+*   ofb = -z (wired back to `in` by the ladder), oup = +I(tup)/I_A z,
+*   odn = -I(tdn)/I_A z, oy = +I(ty)/I_A z; every tap sources current into a node near vcm.
+* iu: local reference; the bank sinks I_A from it. ex1, ex2: exchange bits of mem1, mem2.
+* wa: width of the four exchanged transconductors (law w = 0.22 + 10.5 n); wup wdn wy: taps.
+.subckt sgc_core in ofb oup odn oy p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu vcm vcn
++ tup tdn ty vdd vss wa=84.22 wup=84.22 wdn=84.22 wy=84.22
 
-* loop quad: one diode and four tails in common centroid, so the loop gain
-* (I_B1/I_A1)(I_fb/I_A2) rests on local matching, not on bank ratios;
-* W/L = 1.5/20 puts the tails in strong inversion (V_ov ~0.13 V) for the gain-sigma budget;
-* the diode is four tails in series, a quarter of their W/L in the same model bin
-XMD1 iu iu dm1 vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMD2 dm1 iu dm2 vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMD3 dm2 iu dm3 vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMD4 dm3 iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.47 l=20 ad=0.426 as=0.426 pd=3.52 ps=3.52
-XMQA1 ta1 iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMQB1 tb1 iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMQA2 ta2 iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMQF tfb iu vdd vdd sky130_fd_pr__pfet_01v8 w=1.54 l=20 ad=0.447 as=0.447 pd=3.66 ps=3.66
+* local quad: five identical devices, four 2/20 pfets in series each (160 um2, strong
+* inversion, V_ov ~0.23 V) for the gain-sigma budget; the diode is one of them, so
+* I_A = I(iu) exactly, a count ratio of the bank's units. Each tail stays with its
+* transconductor through the exchange.
+XQD iu iu vdd vdd sgc_core_q
+XQ1 t1 iu vdd vdd sgc_core_q
+XQ2 t2 iu vdd vdd sgc_core_q
+XQ3 t3 iu vdd vdd sgc_core_q
+XQ4 t4 iu vdd vdd sgc_core_q
 
-* mem1 (p1) and its B into mem2's summing node
-Xmem1 in in hp1 hn1 p1 p1b clr clrb vcm ta1 vcn vdd vss sgc_mem
-XB1 hp1 hn1 n2 tb1 vcm vcn vdd vss sgc_gm
+* mem1 (p1, ex1), straight: bp = hp1, bn = hn1, out into n2
+Xmem1 in n2 hp1 hn1 hp1 hn1 p1 p1b ex1 ex1b clr clrb vcm t1 t2 vcn vdd vss sgc_mem w={wa}
+* mem2 (p2, ex2), crossed: bp = hn2, bn = hp2, out = ofb
+Xmem2 n2 ofb hp2 hn2 hn2 hp2 p2 p2b ex2 ex2b clr clrb vcm t3 t4 vcn vdd vss sgc_mem w={wa}
 
-* mem2 (p2) holds the state
-Xmem2 n2 n2 hp2 hn2 p2 p2b clr clrb vcm ta2 vcn vdd vss sgc_mem
-
-* taps; the crossed ones read (hn2, hp2)
-XFB hn2 hp2 ofb tfb vcm vcn vdd vss sgc_gm
-XUP hp2 hn2 oup tup vcm vcn vdd vss sgc_gm
-XDN hn2 hp2 odn tdn vcm vcn vdd vss sgc_gm
-XY hp2 hn2 oy ty vcm vcn vdd vss sgc_gm
+* taps on mem2's hold pair, bank tails, widths by the law
+XUP hp2 hn2 oup tup vcm vcn vdd vss sgc_gm w={wup}
+XDN hn2 hp2 odn tdn vcm vcn vdd vss sgc_gm w={wdn}
+XY hp2 hn2 oy ty vcm vcn vdd vss sgc_gm w={wy}
 
 * wire loads, estimated
 Cw1 iu vss 10f
@@ -37,3 +34,11 @@ Cw2 n2 vss 5f
 Cw3 hp2 vss 8f
 Cw4 hn2 vss 8f
 .ends sgc_core
+
+* quad device: four 2/20 pfets in series, bodies on vdd (acts as one 2/80)
+.subckt sgc_core_q d g s vdd
+XA d g a vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB a g b vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC b g c vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD c g s vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends sgc_core_q

@@ -1,24 +1,32 @@
 * sgc_gm: subthreshold tanh transconductor, out = I(tail) * tanh((inp - inn) / 2nUt)
 * inp inn: gates near vcm; out: current sourced into a node near vcm; tail: tail current in;
 * vcm: gate of the pair's cascodes; vcn: gate of the load's cascodes.
-* Every transconductor of the filter is this one cell. The kit's subthreshold slope moves with
-* current density (and jumps between model bins when W is scaled), so a tap's gain departs from
-* its tail ratio; the bank's tail values carry the measured correction.
-.subckt sgc_gm inp inn out tail vcm vcn vdd vss
-* pair: lvt in weak inversion for the tanh law and 0.3 V of V_SG, wells on the tail so
-* the body does not eat headroom at 1.62 V; offset is chopped out at the ladder
-XM1 p1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 p2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascodes on vcm: ten times the pair's W/L leaves the pair ~0.1 V of V_SD, and both pair
-* drains sit at one voltage, so out's conductance drops ~7x and the pair's offset with it
-XM7 d1 vcm p1 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM8 out vcm p2 tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* mirror: long L, 16 um2 each for the load term of the gain-sigma budget
-XM3 s3 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 s4 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load cascodes: wide-swing, gates on vcn
-XM5 d1 vcn s3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 out vcn s4 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w: pair width in um, by the IP's law w = 0.22 + 10.5 n for a tail of n units of I_u/8, so
+* every pair and its cascodes run at one current density (arch. s2); 7.01 <= w <= 100.
+.subckt sgc_gm inp inn out tail vcm vcn vdd vss w=84.22
+* pair: lvt, weak inversion; body on vdd and L = 1.8 (inside the 1.5-2 bin; L = 1 is a bin
+* edge) raise V_SG to ~0.40 V at tt
+XM1 p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM2 p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+* cascodes on vcm: same W as the pair, short L: V_SG ~0.13 V under the pair's, which leaves the
+* pair 0.13 V of V_SD at ss_cold (5.6 U_T). Output conductance ~0.9 nS at tt (1.5 at ff_hot):
+* the loop runs about 1% low (doc/failures.md)
+XM7 d1 vcm p1 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=0.42 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM8 out vcm p2 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=0.42 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+* load mirror, not scaled: four 0.6/20 in series (L = 80, 48 um2; the kit's L ends at
+* 20.2), strong inversion at 22 nA for the gain-sigma budget; tau_m ~ C_d1/g_m ~2.5 us;
+* lvt keeps d1 below the pair cascode's source
+XM3a s3 d1 a3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM3b a3 d1 b3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM3c b3 d1 c3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM3d c3 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM4a s4 d1 a4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM4b a4 d1 b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM4c b4 d1 c4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XM4d c4 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* load cascodes on vcn: wide lvt in weak inversion, leave the stacks ~0.2 V of V_DS
+XM5 d1 vcn s3 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM6 out vcn s4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire loads, estimated
 Cw1 d1 vss 3f
 Cw2 tail vss 3f

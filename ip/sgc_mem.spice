@@ -1,22 +1,36 @@
-* sgc_mem: switched-gain-cell memory, input half. The input transconductor A holds `in` at
-* vcm + 2nUt atanh(I(in)/I(ta)); S1 copies it onto hp while phi is high and S2, identical, copies
-* vcm onto hn, so a B transconductor reading (hp, hn) with tail tb gives I(tb)/I(ta) * I(in).
-* in: summing node, current in; fb: A's inverting gate, joined to in where the cell is used (the
-* loop bench breaks the loop there); hp hn: hold pair; phi phib: sample phase; clr clrb: clear
-.subckt sgc_mem in fb hp hn phi phib clr clrb vcm ta vcn vdd vss
-XA vcm fb in ta vcm vcn vdd vss sgc_gm
+* sgc_mem: exchanged switched-gain memory cell. Two identical sgc_gm, X (tail ta) and Y
+* (tail tb), width w. ex low: X is A (inp = vcm, inn = in, out = in: the diode on the summing
+* node) and Y is B (inp = bp, inn = bn, out = out); ex high: the roles exchange, so the gain
+* runs I_tb/I_ta, then I_ta/I_tb, and every mismatch of pair, tail and load cancels over
+* four periods (arch. s2). S1 copies in onto hp in phi, S2 (identical) copies vcm onto hn.
+* bp bn: B's gates, strapped by the core to (hp, hn) or (hn, hp) for the cell's sign.
+.subckt sgc_mem in out hp hn bp bn phi phib ex exb clr clrb vcm ta tb vcn vdd vss w=84.22
+XX xp xn xo ta vcm vcn vdd vss sgc_gm w={w}
+XY yp yn yo tb vcm vcn vdd vss sgc_gm w={w}
 
-* S1: minimum TG, its charge is the pedestal budget's; S2 below is its exact copy
-XS1N in phi hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1P in phib hp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2N vcm phi hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2P vcm phib hn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* exchange: single nfets (every node they pass sits near vcm, <= 0.7 V, so V_GS >= 0.9 V on
+* and reverse V_GS off); their charge lands only on nodes that are sampled again (arch. s3)
+XTXA1 xp exb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTXA2 xn exb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTXA3 xo exb in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTXB1 xp ex bp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTXB2 xn ex bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTXB3 xo ex out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYA1 yp ex vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYA2 yn ex in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYA3 yo ex in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYB1 yp exb bp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYB2 yn exb bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTYB3 yo exb out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* clear: shorts the pair, the held current goes to zero
-XCN hp clr hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCP hp clrb hn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* S1 and S2: minimum TGs, S2 an exact copy of S1
+XS1 in hp phi phib vdd vss sgc_tg
+XS2 vcm hn phi phib vdd vss sgc_tg
+* clear: shorts the hold pair, the held current goes to zero; one nfet, its charge
+* splits evenly onto the two equal hold caps
+XCL hp clr hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* hold caps: 0.5 pF each, droop of 8 fA over 250 us stays under 1.6 mV; top plate on the hold node
+* hold caps: 0.51 pF each, droop of 8 fA over 250 us stays under 1.6 mV
 XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -24,4 +38,14 @@ XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Cw1 in vss 5f
 Cw2 hp vss 4f
 Cw3 hn vss 4f
+Cw4 xp vss 2f
+Cw5 xn vss 2f
+Cw6 yp vss 2f
+Cw7 yn vss 2f
 .ends sgc_mem
+
+* transmission gate, minimum devices: on while on is high
+.subckt sgc_tg a b on onb vdd vss
+XN a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends sgc_tg

@@ -61,9 +61,13 @@ repository), ngspice 45, Yosys with read_slang, tclsh 8.6 with tcllib 2.0, the S
 `$PDK_ROOT` (sky130A) and gnuplot for the plot.
 
 ```
-make        # full-IP impulse response at the typical corner, plot in doc/ir10k_tt.png
-make test   # tcltest, the logic netlist check, then signoff run on every configuration
+make              # full-IP impulse response at the typical corner, plot in doc/ir10k_tt.png
+make test         # tcltest, the logic netlist check, then signoff run on every configuration
+make crossings    # each block's shortest bench at the crossings of the ranges, doc/crossings.md
+make ir-mismatch  # ir10k over 8 fixed mismatch seeds at tt, doc/mismatch.md
 ```
+
+The last two are records, not part of CI.
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages it uses first). A single bench
 at one corner runs with `signoff sim signoff/bielet.toml BENCH --corner tt`.
@@ -98,18 +102,36 @@ instead of accumulating through A^-1. Each tap's sign is a strap (which hold nod
 input of the tap's transconductor); the in-cell and out-cell cross their B inputs on alternate
 periods.
 
+A tap's gain is its tail current over the tail of the transconductor that set the held voltage,
+so every coefficient is a ratio of bank units (I_0 = I_u/8 = 5 nA), and every pair is the unit
+pair scaled in W by its tail (W = 0.22 + 10.5 n um for n units, inside the kit's 7 to 100 um
+bin), so that all run at one current density. The state scaling is free: each tap pair keeps the
+product beta_i^2 m_i m_(i+1) and splits it between its up and dn taps. `design/abc.tcl` chooses
+the counts for cores of m = 7, 8, 6, 8, 7 units and an output gain of 19/11:
+
+| tap | counts (n/k: n units on a line of I_0/k) |
+|---|---|
+| a11 (core 1 to itself) | 11/3 |
+| up (state i+1 to i) | 11/4, 6/5, 3/4, 4/5 |
+| dn (state i to i+1) | 13/5, 8/5, 7/5, 2/3 |
+| y (c1 to c5) | 2/3, 7/3, 2, 31/4, 5/3 |
+
+The counted set lies 0.180% NRMS from h over k = 1 to 60. Each memory cell's two transconductors
+exchange roles every second period, so their mismatch cancels over four periods in the steady
+state; after a pulse it leaves a first-order error that depends on the pulse's phase.
+
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| transconductor | ip/sgc_gm.spice | lvt PMOS pair in weak inversion with lvt cascodes on vcm, NMOS wide-swing cascode mirror |
-| memory | ip/sgc_mem.spice | A transconductor, S1 and S2 (identical transmission gates), MIM hold caps, clear switch |
-| integrator | ip/sgc_core.spice | mem1 (p1), B1, mem2 (p2), local loop quad, taps fb, up, dn, y |
-| gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch` |
-| ladder | ip/sgc_ladder.spice | five cores, in-cell (2 I_u), out-cell, wired from A, B, C |
-| bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, one current per core, tap tails, trims, vcm, vcn, start-up |
+| transconductor | ip/sgc_gm.spice | lvt PMOS pair in weak inversion, W by its tail count, lvt cascodes on vcm, NMOS wide-swing cascode mirror of series 0.6/20 units |
+| memory | ip/sgc_mem.spice | two identical transconductors that exchange the A and B roles on `ex`, S1 and S2 (identical transmission gates), MIM hold caps, clear switch |
+| integrator | ip/sgc_core.spice | local quad (one diode and four identical tails), mem1 (p1, ex1), mem2 (p2, ex2, its B is the loop tap), taps up, dn, y |
+| gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch`, each role two transconductors in parallel |
+| ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
+| bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm and vcn replicas, start-up |
 | wake comparator | ip/wake_cmp.spice | summing-node input, two-sided threshold of 0.2 I_u, current-starved decision |
-| control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, chop bits, clear, sticky wake |
+| control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, exchange and chop bits, clear, sticky wake |
 | top | ip/bielet.spice | ladder, bank, comparator and the control logic as kit standard cells |
 
 ### Ports of the top level
@@ -120,7 +142,7 @@ periods.
 | iref | bias | I_u = 40 nA drawn out of the pin |
 | iin | analog in | sensor current, into the pin |
 | clk | in | 8 fs, 16 to 80 kHz |
-| rst_n | in | asynchronous reset, active low: clears every hold pair |
+| rst_n | in | asynchronous reset, active low: clears every hold pair and resets the exchange bits |
 | en | in | low clears every hold pair at once; must be low across any stop of `clk` and rise only after `clk` runs again |
 | trim_in[2:0], trim_out[2:0] | in | input and output gain, 0.9 + 0.025 code (code 4 = 1.000) |
 | wake_clr | in | level: the processor holds it high until `wake` falls; `wake` is cleared asynchronously |
@@ -132,16 +154,20 @@ periods.
 `clk` runs at 8 fs and `bielet_ctrl` cuts each sample period into eight slots: p1 in slots 0 to
 2, p2 in slots 4 to 6, slots 3 and 7 dead. mem1 samples in p1 and mem2 in p2; y is valid in
 slots 7 to 3 and is read at the end of slot 3. ch_in turns at the start of slot 7 and ch_out at
-the start of slot 4. Slot 0 starts on the second rising `clk` edge after rst_n and en are high.
+the start of slot 4. ex1 turns with ch_in and ex2 with ch_out, in odd periods only (period 0 is
+the first after reset), so each cell keeps its roles for two periods and mem2 exchanges one
+sample before mem1. Slot 0 starts on the second rising `clk` edge after rst_n and en are high.
 
 ## Verification
 
 Benches are plain ngspice decks in `benches/`; figures they cannot print directly come from the
 Tcl measurement code in `meas/` (tested by `tests/`, run with `tclsh tests/all.tcl`). Every
-full-IP bench starts from a 100 us supply ramp, feeds `iin` through 1 GOhm in parallel with 1 pF,
-drives `clk` through 10 kOhm and loads the output with the wake comparator's input through a 0 V
-probe. The impulse response is measured against a pulse-free twin of the same circuit in the same
-run, sample by sample, with no fitted gain or delay.
+full-IP bench uses `benches/fixture_ip.inc`: a 100 us supply ramp, `iin` loaded by 1 GOhm in
+parallel with 1 pF, `clk` and `rst_n` through 10 kOhm, the reference rising with the supply and
+the trims at code 4; the output joins the wake comparator's input through a 0 V probe. The decks
+write their read instants to a timing file from their own parameters, and the measurements read
+them from there. The impulse response is measured against a pulse-free twin of the same circuit
+in the same run, sample by sample, with no fitted gain or delay.
 
 The design review and its coverage are in [doc/design_review.rst](doc/design_review.rst); design
 failures met on the way are in [doc/failures.md](doc/failures.md).
