@@ -143,7 +143,43 @@ end of the searched half is an error (tcltest peak-truncated).
 Seen: loop4 gave 0.99096 at tt, 0.98827 at ss_cold and 0.98565 at ff_hot per period with the
 exchange running (helper runs, first revision-2 core). Cause: about 0.9 nS (1.5 nS at ff_hot) at
 each transconductor output against a G_m of about 0.6 uS, four outputs on a loop's two summing
-nodes; neither the exchange nor the time step. Fix: see the core's entry for the second pass.
+nodes; neither the exchange nor the time step. Second pass: long cascodes (L = 8) on vcn with
+their wells on the tail cut the output conductance to 0.09 to 0.34 nS and gave 0.99792 at tt,
+0.99131 at ss_cold and 0.99617 at ff_hot, but the pedestal at +0.5 of cell bias rose to 5.8% at
+tt and the seed spread of the loop gain to 0.17% (helper runs; signoff sim of pedestal and loop4
+with the bank). Those cascodes were taken out again; the loop gain rows stay unmet (signoff/pending).
+A fixed correction tap was not used, because the loss differs by corner.
+
+## Pedestal at ss_cold
+Seen: 5.24% at -0.5 of cell bias at ss_cold (0.09% at tt, 0.10% at ff_hot; signoff sim of pedestal,
+revision-2 core with the counted bank). The same corner at 1.8 V gives 0.71%, so a device runs
+out of headroom at 1.62 V and 0 C while the core holds a negative state. Attempts: the bench read
+every level against I_u while the cores carry 30 to 40 nA (fixed: each level and each pedestal is
+now taken against its own core's current; 11.4% before); a local quad of two 2/20 devices in series
+instead of four (4.94%). Not fixed; the row is pending.
+
+## Planted fault no longer caught
+Seen: with S2's hold capacitor left out, the pedestal read 0.29% at tt, 0.28% at ss_cold and 0.30% at
+ff_hot (faulted copy, signoff sim), under the 1% limit. Cause: the W-scaled pairs put about 0.23 pF
+of gate on each hold node, so hn keeps most of its capacitance and S2's charge still nearly matches
+S1's. The clear switch on the wrong polarity gave 0.6% droop, and the vcn start-up pull left out
+still started the bank within 0.5 mV. Fix: the planted slip is now the hold caps drawn 50 x 50 um,
+which leaves 3.0 to 4.8% of a step unsettled after 37.5 us (loop_settling, every corner).
+
+## Full-IP transient cost
+Seen: the first 818 us of ir10k (supply ramp, 400 us of settling, three periods) took 28 minutes
+(lead smoke run, tt, the revision-2 IP with the first counted bank). Causes, measured on the same
+deck: about 20 Newton iterations a time point through the supply ramp, and the sparse solver's
+factorisation (98 s against 9.5 s with KLU for the first 20 us). Fix: KLU in the full-IP decks
+(the first landing's KLU failure at the operating point did not recur), the bank cut from 468 to
+124 MOSFETs, the memory cell's exchange switches and clear as single nfets, the logic's smaller
+counter. The first 520 us then took 201 s. The 10 CPU-minute target for 70 periods is not met.
+
+## Logic supply averaged over time points
+Seen: ctrl_phases printed a supply current of -250, -86 and +190 nA at tt, ss_cold and ff_hot.
+Cause: the supply source swings by 0.1 mA between the time points around each 0.1 ns edge, so a
+mean over points is meaningless. Fix: the bench integrates the current as charge.
+
 
 ## Cascodes in other model bins skew a line
 Seen: bank outputs on one line spread by 0.1 to 0.3% while every cascode was 1.25 um per I0.
