@@ -366,23 +366,9 @@ proc abc::impulse {n {sys {}}} {
     return $h
 }
 
-# the circuit's form: z[k] = (-1)^k x[k], unit pulse u[0] = 1
+# the circuit's form: z[k] = (-1)^k x[k], unit pulse u[0] = 1 (identical transconductors)
 proc abc::chopped_impulse {n {sys {}}} {
-    if {$sys eq {}} { set sys [system] }
-    set Ad [add [dict get $sys A] [mkIdentity [llength [dict get $sys A]]]]
-    set minusAd [scale -1.0 $Ad]
-    set B [dict get $sys B]
-    set C [dict get $sys C]
-    set z [mkVector [llength $B] 0.0]
-    set h {}
-    for {set k 0} {$k < $n} {incr k} {
-        set u [expr {$k == 0 ? 1.0 : 0.0}]
-        # (-1)^(k+1), for z[k+1] and y[k+1]
-        set sign [expr {$k % 2 == 0 ? -1.0 : 1.0}]
-        set z [add [matmul $minusAd $z] [scale [expr {$sign * $u}] $B]]
-        lappend h [expr {$sign * [dotproduct $C $z]}]
-    }
-    return $h
+    exchanged_impulse $n -system $sys -every 0
 }
 
 # The chopped recurrence with each memory cell's two transconductors exchanged. State i's
