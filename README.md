@@ -12,13 +12,13 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 0 to 70 C.
 
 ```
- iin ─► in-cell ─► [ z1 ⇄ z2 ⇄ z3 ⇄ z4 ⇄ z5 ]  five chopped SGC integrators, tridiagonal taps
+ iin ─► in-cell ─► [ z1 ⇄ z2 ⇄ z3 ⇄ z4 ⇄ z5 ]  five chopped, exchanged SGC integrators
         (chop)        │    │    │    │    │    taps c1..c5
                       └────┴─ sum ─┴────┘
                                │
                       out-cell (chop) ─► yo ═ yi ─► wake_cmp ─► bielet_ctrl ─► wake
- iref ─► sgc_bias: one current per core, tap tails, vcm, vcn
- clk (8 fs) ─► bielet_ctrl ─► p1, p2, clear, chop bits
+ iref ─► sgc_bias: one current per core, counted tap tails, vcm, vcn
+ clk (8 fs) ─► bielet_ctrl ─► p1, p2, exchange bits, clear, chop bits
 ```
 
 ## Results
