@@ -24,31 +24,34 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 ## Results
 
 Schematic figures (no layout is drawn yet), before trim at mid-scale code 4, bias from the bank
-and logic from its kit-cell netlist in every full-IP bench. "CI run" is the signoff run of
-2026-12-21 on a clean clone, stopped once its ir10k runs had outlasted the 45-minute bench limit
-then in force (the limit is now 100 minutes) and finished by hand from the same run folders;
-"sim" is `signoff sim signoff/bielet.toml BENCH --corner C` on the commit that follows it. The
-full-IP benches of that run released reset 50 us after the supply ramp (ir10k) and at its end
-(scale); the committed benches release it 400 us after the ramp, once the bank has settled, and
-have not been run to their end that way.
+and logic from its kit-cell netlist in every full-IP bench. Every figure below is from one run:
+`signoff run signoff/bielet.toml` on commit 344bc8c, started at 02:47 UTC on 2026-12-22 in the
+work tree, in which ir10k took about 51 CPU-minutes a corner and scale about 65 a temperature
+(both clocks). Rows marked unmet stand in `signoff/pending` with their reasons.
 
 ![impulse response at tt](doc/ir10k_tt.png)
 
-The plot is the CI run's ir10k at tt (transistors, schematic) against C (I+A)^(k-1) B.
+The plot is that run's ir10k at tt (transistors, schematic) against C (I+A)^(k-1) B.
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 6.0 (unmet) | 12.7 (unmet) | 90 (unmet) | schematic, CI run (reset 50 us after the ramp) |
-| power at 10 kHz, uW | 7 (stretch 3) | 2.97 | 2.64 | 3.32 | schematic, CI run |
-| comparator high around the peak, read instants of 5 | at least 1 | 2 | 5 | 0 (unmet) | schematic, CI run |
-| comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 | schematic, CI run |
-| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 | 4.94 at 70 C; 11.97 at 27 C with reset 0 us after the ramp (output saturated), not rerun with the later reset | | | schematic, CI run |
-| pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.03, 0.05, 0.02 | 0.003, 0.003, 0.009 | 0.18, 0.28, 0.23 | schematic, CI run |
-| droop over 250 us at 2 kHz, 70 C, % | 2 | 0.10 | 0.07 | 0.10 | schematic, CI run |
-| gain sigma over mean, 30 seeds | 0.02 | 0.0234 (unmet) | | | schematic, CI run |
-| loop phase margin, S1 open and closed, deg | 60 | 83.0, 86.8 | 83.7, 86.8 | 87.3, 90.0 | schematic, sim with the reference at 40 nA at the operating point |
-| power-up settling, us | 1000 | 1400 (unmet) | 100 | 600 | schematic, CI run, measured again after the settling fix |
-| logic slot, start, wake, enable errors | 0 | 0 | 0 | 0 | kit cells at transistor level, CI run |
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 14.5 (unmet) | 14.1 (unmet) | 24.5 (unmet) |
+| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.63 | 3.30 |
+| comparator high around the peak, read instants of 5 | at least 1 | 0 (unmet) | 0 (unmet) | 0 (unmet) |
+| comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 |
+| idle twin: largest, DC, fs/2, I_u | 0.1, 0.05, 0.05 | 0.133 (unmet), 0.007, 0.008 | 0.146 (unmet), 0.010, 0.007 | 0.123 (unmet), 0.016, 0.012 |
+| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.962 at 27 C, 4.957 at 70 C | | |
+| pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.092, 0.090, 0.088 | 5.24 (unmet), 0.073, 0.142 | 0.101, 0.094, 0.073 |
+| droop over 250 us at 2 kHz, 70 C, % | 2 | 0.019 | 0.064 | 0.035 |
+| memory-cell gain sigma over mean, 30 seeds, % | 2 | 0.97 | | |
+| loop gain per period (own row 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere) | | 0.9913 (unmet) | 0.9886 (unmet) | 0.9859 (unmet) |
+| loop gain sigma over mean, 30 seeds, % (own row 0.1) | | 0.058 | | |
+| worst tap gain against its count, % (own row 0.5) | | 0.70 (unmet) | 0.64 (unmet) | 1.46 (unmet) |
+| summing-node error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.0003 | 0.0003 | 0.0004 |
+| loop phase margin, S1 open and closed, deg | 60 | 95.5, 81.0 | 95.7, 81.5 | 95.6, 81.4 |
+| vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.008, 0.009 | 0.022, 0.008 | 0.002, 0.017 |
+| power-up settling, us | 1000 | 100 | 100 | 1100 (unmet) |
+| logic slot, exchange, start, wake, enable errors | 0 | 0 | 0 | 0 |
 
 Only the last line of `signoff run` decides: **only SIGNOFF PASS is signed off**. Every row not
 met, and every part not built yet, is listed in `signoff/pending` with its reason; CI prints that

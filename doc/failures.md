@@ -100,6 +100,12 @@ The budget of the plan that broke is the coefficients' (0.5% each) and the tanh 
 gain is r G(r)/G(1) with G moving 15% over the taps' range of tail currents, and the correction
 made at tt with ideal bias does not hold with the bank's vcm at the corners. At ff_hot the
 pairs of the small taps also lose their V_SD under the cascodes on vcm.
+5. Revision 2 (one current density, counted tails, exchange), with the bank and the logic
+   (signoff run of commit 344bc8c): 14.5% at tt, 14.1% at ss_cold, 24.5% at ff_hot. The shape
+   and the peak's place are right (k = 10.8); the response sits about 9% low at its peak and
+   decays early, as every state's loop gain runs 0.9 to 1.4% low a period (loop4). The budget
+   that broke is the plan's loop-gain term: the output conductance of each transconductor on
+   the summing nodes was budgeted at 0.1% and is about 1%.
 
 ## Scale bench saturated at 27 C
 Seen: peak_ratio 11.97 at 27 C (4.94 at 70 C): the 10 kHz run's output drifted from +28 nA to
