@@ -63,16 +63,18 @@ foreach bench $benches {
         if {[catch {exec signoff sim $config $bench --corner $name --out $out >& $out.log}]} {
             lappend failed "$bench at $name"
         }
-        set log $out/spec/$bench/$name/run.log
-        if {![file readable $log]} continue
-        set channel [open $log r]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-                if {$figure ni $names} { lappend names $figure }
-                dict lappend figures $figure,$name $value
+        # a bench with a post prints its figures in post.log
+        foreach log [list $out/spec/$bench/$name/run.log $out/spec/$bench/$name/post.log] {
+            if {![file readable $log]} continue
+            set channel [open $log r]
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+                    if {$figure ni $names} { lappend names $figure }
+                    dict lappend figures $figure,$name $value
+                }
             }
+            close $channel
         }
-        close $channel
     }
     set header "| figure |"
     set rule "|---|"
