@@ -4,6 +4,10 @@ Four-period loop gain of one core in its own loop, real phases and exchange
 * end of slot 3 of each period; gain = ((y6 - y7)/(y2 - y3))^(1/4): differences of states of
 * opposite sign, so offsets drop out. Other taps feed next-stage A transconductors.
 .include benches/fixture.inc
+* trapezoidal at reltol 1e-5: the held states are charges moved every half period, and at the
+* default reltol (1e-3) the integration error alone moved the loop gain by 0.3% a period
+* (gear and trapezoidal disagreed); at 1e-5 it agrees within 0.01% with a 0.2 us step and gear
+.options reltol=1e-5
 .param T=100u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -160,17 +160,22 @@ XVNb vn2 vcn vn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd
 XVNc vn3 vcn vn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XVNd vn4 vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* vcm: replica of a unit sgc_gm's mirror input d1 at 4 I0 (20 nA a side): cascode on vcn
-* over the four-device stack, diode on vr. Dn (two in parallel, 8 I0) and Dp (4 I0) shift
-* vr up and down by one V_GS; Mn (one Dn) and Mp (one Dp) put vr back on vcm as a push-pull
-* follower, 20 nA quiescent, that drives the ~50 pF of cascode gates from either rail
+* vcm: the level of every summing node, pair gate and output. Window: at least ~0.16 V over
+* the load cascodes' sources (~0.2 V), and low enough that a tail at vcm + V_SG(pair) leaves
+* the bank's outputs 0.3 V (at 0.25 V they run 0.2% low): at ss_cold, 1.62 V, that is 0.36 to
+* 0.47 V. vr is the V_GS of twelve parallel copies of the load's stack under a self-gated
+* cascode at 4 I0, in moderate inversion, where process and temperature pull least:
+* vcm ~0.45 V at tt, 0.50 at ss_cold, 0.39 at ff_hot (dev op). Dn (two in parallel, 8 I0)
+* and Dp (4 I0) shift vr up and down by one V_GS; Mn (one Dn) and Mp (one Dp) put vr back
+* on vcm as a push-pull follower, 20 nA quiescent, that drives the ~50 pF of cascode gates
+* from either rail
 Xgnf gn iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
 XDn gn gn vr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-XVR5 vr vcn vr1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XVRa vr1 vr vr2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XVRb vr2 vr vr3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XVRc vr3 vr vr4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XVRd vr4 vr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XVR5 vr vr vr1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XVRa vr1 vr vr2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=12 m=12
+XVRb vr2 vr vr3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=12 m=12
+XVRc vr3 vr vr4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=12 m=12
+XVRd vr4 vr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=12 m=12
 * wells on sources: no body effect between Dp and Mp
 XDp gp gp vr vr sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xgps gp n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4

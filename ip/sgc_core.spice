@@ -10,9 +10,14 @@
 
 * local quad: five identical devices, four 2/20 pfets in series each (160 um2, strong
 * inversion, V_ov ~0.23 V) for the gain-sigma budget; the diode is one of them, so
-* I_A = I(iu) exactly, a count ratio of the bank's units. Each tail stays with its
-* transconductor through the exchange.
-XQD iu iu vdd vdd sgc_core_q
+* I_A = I(iu), a count ratio of the bank's units. The diode's drain sits on tq, held by XR1
+* and XR2 (a pair device's copy at the pair's density, gate on vcm) where the tails sit:
+* at ss_cold the tails have ~0.3 V of V_SD and run ~0.3% under an uncascoded diode, and
+* with the diode's drain at the tails' voltage they copy it whatever their V_SD. Each tail
+* stays with its transconductor through the exchange.
+XQD tq iu vdd vdd sgc_core_q
+XR1 iu vcm tq tq sky130_fd_pr__pfet_01v8 w={wa} l=1.8 ad={0.29*wa} as={0.29*wa} pd={2*wa+0.58} ps={2*wa+0.58}
+XR2 iu vcm tq tq sky130_fd_pr__pfet_01v8 w={wa} l=1.8 ad={0.29*wa} as={0.29*wa} pd={2*wa+0.58} ps={2*wa+0.58}
 XQ1 t1 iu vdd vdd sgc_core_q
 XQ2 t2 iu vdd vdd sgc_core_q
 XQ3 t3 iu vdd vdd sgc_core_q
@@ -30,6 +35,7 @@ XY hp2 hn2 oy ty vcm vcn vdd vss sgc_gm w={wy}
 
 * wire loads, estimated
 Cw1 iu vss 10f
+Cw5 tq vss 3f
 Cw2 n2 vss 5f
 Cw3 hp2 vss 8f
 Cw4 hn2 vss 8f

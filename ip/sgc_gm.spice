@@ -4,15 +4,18 @@
 * w: pair width in um, by the IP's law w = 0.22 + 10.5 n for a tail of n units of I_u/8, so
 * every pair and its cascodes run at one current density (arch. s2); 7.01 <= w <= 100.
 .subckt sgc_gm inp inn out tail vcm vcn vdd vss w=84.22
-* pair: lvt, weak inversion; body on vdd and L = 1.8 (inside the 1.5-2 bin; L = 1 is a bin
-* edge) raise V_SG to ~0.40 V at tt
-XM1 p1 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-XM2 p2 inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-* cascodes on vcm: same W as the pair, short L: V_SG ~0.13 V under the pair's, which leaves the
-* pair 0.13 V of V_SD at ss_cold (5.6 U_T). Output conductance ~0.9 nS at tt (1.5 at ff_hot):
-* the loop runs about 1% low (doc/failures.md)
-XM7 d1 vcm p1 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=0.42 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-XM8 out vcm p2 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=0.42 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+* pair: regular-Vt pfet, weak inversion, body on its own tail (its own well). Its V_SG (~0.74 V
+* at tt, 0.82 at ss_cold, 0.63 at ff_hot) is the room the pair and its cascode share between
+* the tail and an output at vcm: the lvt pair of the first revision-2 core left 0.40 V (0.32 at
+* ff_hot), the cascode lost its gain and each output ran ~0.9 nS (loop 1% low a period).
+* L = 1.8 inside the 1-2 um bin, W by the law inside the 7 um and up bin
+XM1 p1 inp tail tail sky130_fd_pr__pfet_01v8 w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM2 p2 inn tail tail sky130_fd_pr__pfet_01v8 w={w} l=1.8 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+* cascodes on vcm: lvt, same W as the pair, L = 1.2 (inside the 1-1.5 bin; L = 0.42 had too
+* little gain): V_SG ~0.48 V leaves the pair ~0.3 V and the cascode ~0.4 V of V_SD at tt;
+* output conductance ~0.07 nS at every corner (dev sweep of one cell at vcm 0.40 to 0.45 V)
+XM7 d1 vcm p1 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.2 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+XM8 out vcm p2 vdd sky130_fd_pr__pfet_01v8_lvt w={w} l=1.2 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 * load mirror, not scaled: four 0.6/20 in series (L = 80, 48 um2; the kit's L ends at
 * 20.2), strong inversion at 22 nA for the gain-sigma budget; tau_m ~ C_d1/g_m ~2.5 us;
 * lvt keeps d1 below the pair cascode's source
