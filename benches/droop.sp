@@ -3,6 +3,9 @@ Droop of the SGC memory over a 250 us hold at a 2 kHz clock
 * mem2's summing node swing while mem2 holds; the fb tap is read 2 us and 252 us after p2 opens
 * (ex2 flips with that p2, so the same transconductor is B for both reads)
 .include benches/fixture.inc
+* held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
+* by 0.3% a period; benches/loop4.sp)
+.options reltol=1e-5
 .param T=500u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -2,6 +2,9 @@ Current gain of one core's two memory cells in one period, loop open, quad tails
 * exchange bits held low (X is A, Y is B in both cells); incremental from +0.25 to -0.25 I_u,
 * so the pair offsets (chopped in the ladder) drop out. ratio = |d ofb| / d in over mem1 and mem2
 .include benches/fixture.inc
+* held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
+* by 0.3% a period; benches/loop4.sp)
+.options reltol=1e-5
 .param T=100u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -7,6 +7,9 @@ Phase margin and step settling of the memory cell's A transconductor in its own 
 * +0.5 I_u and then a -0.5 I_u step into the summing node; settle_pct is the error of B's output
 * 37.5 us after each step against its value 300 us later, in % of the step. Reference at 40 nA.
 .include benches/fixture.inc
+* held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
+* by 0.3% a period; benches/loop4.sp)
+.options reltol=1e-5
 .param iu=40n phi=0
 
 vdd vdd 0 {vdd}

@@ -4,6 +4,9 @@ Held-current pedestal of the SGC memory when S1 opens, at -0.5, 0 and +0.5 of ce
 * held current is read on the fb tap, 0.5 us
 * before p2 opens (tracking) and 5 us after (held); each tap feeds the next stage's A
 .include benches/fixture.inc
+* held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
+* by 0.3% a period; benches/loop4.sp)
+.options reltol=1e-5
 .param T=100u t0=1000u iu=40n bias_m={7*iu/8} bias_z={8*iu/8} bias_p={6*iu/8}
 .csparam bias_m={bias_m}
 .csparam bias_z={bias_z}
