@@ -54,13 +54,23 @@ foreach {name process vdd temp passives reason} $crossings {
     lappend lines "| $name | $process | $vdd | $temp | $passives | $reason |"
 }
 set failed {}
+set missed {}
 foreach bench $benches {
     lappend lines "" "## $bench" ""
     set figures [dict create]
     set names {}
     foreach {name process vdd temp passives reason} $crossings {
         set out $dir/$bench.$name
-        if {[catch {exec signoff sim $config $bench --corner $name --out $out >& $out.log}]} {
+        # signoff sim exits 1 on a missed row as well as on a run that gave no value: only
+        # the second is an error; a missed row is listed with its line
+        set status [catch {exec signoff sim $config $bench --corner $name --out $out >& $out.log}]
+        set channel [open $out.log r]
+        set log [read $channel]
+        close $channel
+        foreach line [split $log \n] {
+            if {[regexp {^row .*, missed } $line]} { lappend missed "$name: $line" }
+        }
+        if {$status && ([regexp {not measured|no value|rror} $log] || ![regexp {missed} $log])} {
             lappend failed "$bench at $name"
         }
         # a bench with a post prints its figures in post.log
@@ -88,6 +98,10 @@ foreach bench $benches {
         }
         lappend lines $row
     }
+}
+if {[llength $missed]} {
+    lappend lines "" "## Rows missed at a crossing" ""
+    foreach line $missed { lappend lines "- $line" }
 }
 if {[llength $failed]} {
     lappend lines "" "Runs that ended in an error (their logs are in build/crossings): [join $failed {; }]."
