@@ -39,9 +39,10 @@ test: tcltest ctrl-check signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: extracted
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 include flow/ctrl.mk
+include layout/layout.mk

@@ -5,8 +5,10 @@
 *   odn = -I(tdn)/I_A z, oy = +I(ty)/I_A z; every tap sources current into a node near vcm.
 * iu: local reference; the bank sinks I_A from it. ex1, ex2: exchange bits of mem1, mem2.
 * wa: width of the four exchanged transconductors (law w = 0.22 + 10.5 n); wup wdn wy: taps.
+* Defaults: the ladder's core 2, the size drawn in layout/sgc_core.tcl. Wire loads come from
+* the drawn core's extraction (signoff/core.toml); the schematic carries none.
 .subckt sgc_core in ofb oup odn oy p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu vcm vcn
-+ tup tdn ty vdd vss wa=84.22 wup=84.22 wdn=84.22 wy=84.22
++ tup tdn ty vdd vss wa=84.22 wup=29.095 wdn=17.02 wy=24.72
 
 * local quad: five identical devices, four 2/20 pfets in series each (160 um2, strong
 * inversion, V_ov ~0.23 V) for the gain-sigma budget; the diode is one of them, so
@@ -33,12 +35,6 @@ XUP hp2 hn2 oup tup vcm vcn vdd vss sgc_gm w={wup}
 XDN hn2 hp2 odn tdn vcm vcn vdd vss sgc_gm w={wdn}
 XY hp2 hn2 oy ty vcm vcn vdd vss sgc_gm w={wy}
 
-* wire loads, estimated
-Cw1 iu vss 10f
-Cw5 tq vss 3f
-Cw2 n2 vss 5f
-Cw3 hp2 vss 8f
-Cw4 hn2 vss 8f
 .ends sgc_core
 
 * quad device: four 2/20 pfets in series, bodies on vdd (acts as one 2/80)

@@ -30,9 +30,4 @@ XM4d c4 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1
 * load cascodes on vcn: wide lvt in weak inversion, leave the stacks ~0.2 V of V_DS
 XM5 d1 vcn s3 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM6 out vcn s4 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* wire loads, estimated
-Cw1 d1 vss 3f
-Cw2 tail vss 3f
-Cw3 p1 vss 1f
-Cw4 p2 vss 1f
 .ends sgc_gm

@@ -34,14 +34,6 @@ XCL hp clr hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XCHP hp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCHN hn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* wire loads, estimated
-Cw1 in vss 5f
-Cw2 hp vss 4f
-Cw3 hn vss 4f
-Cw4 xp vss 2f
-Cw5 xn vss 2f
-Cw6 yp vss 2f
-Cw7 yn vss 2f
 .ends sgc_mem
 
 * transmission gate, minimum devices: on while on is high

@@ -155,6 +155,16 @@ their wells on the tail cut the output conductance to 0.09 to 0.34 nS and gave 0
 tt and the seed spread of the loop gain to 0.17% (helper runs; signoff sim of pedestal and loop4
 with the bank). Those cascodes were taken out again; the loop gain rows stay unmet (signoff/pending).
 A fixed correction tap was not used, because the loss differs by corner.
+Third pass (commit e73b4a8): a sweep of one transconductor's output (dev deck, op and dc at the three
+corners) showed the conductance came from the pair, not the load: an lvt pair's V_SG (0.40 V at tt,
+0.32 V at ff_hot) is all the room its drain and the cascode share between the tail and an output at
+vcm, so the pair ran at 0.15 V and the L = 0.42 cascode had no gain. Fix: the pair is the regular-Vt
+pfet on its own well (body on the tail, V_SG 0.74 / 0.81 / 0.64 V), the cascodes lvt at L = 1.2, and
+vcm comes down to ~0.45 V (a moderate-inversion replica, sgc_bias) so that the tails still leave the
+bank's outputs 0.3 V at ss_cold; the quad's diode sits at the tails' voltage (XR1, XR2). Output
+conductance 0.066 / 0.069 / 0.071 nS (from 0.90 / 0.85 / 1.53). loop4: 0.99888 at tt, 0.99984 at
+ss_cold, 0.99833 at ff_hot, spread 0.067% on 30 draws (signoff sim loop4, e73b4a8). The pedestal at
+ss_cold fell from 5.24% to 0.17% with the same headroom.
 
 ## Pedestal at ss_cold
 Seen: 5.24% at -0.5 of cell bias at ss_cold (0.09% at tt, 0.10% at ff_hot; signoff sim of pedestal,
@@ -197,3 +207,14 @@ Seen: with L = 1 pairs and L = 0.35 cascodes the output cascode had 0.04 to 0.06
 the B/A ratio spread 2.3% over the taps' currents. Cause: the output sits at vcm, so the pair's
 V_SG must cover both drops. Fix: body on vdd, pair L = 1.8, cascode L = 0.42; worst pair V_SD
 0.131 V at ss_cold, B/A spread 0.55%.
+
+## Loop gain set by the simulator's tolerance
+Seen: with the new transconductor loop4 gave 0.99553 a period at tt, but a sample-by-sample record
+showed single periods losing 0.7% at irregular instants. The same deck gave 0.99936 at reltol 1e-4,
+0.99914 at 1e-5 and 0.99906 at 1e-6 (trapezoidal, 2 us steps), and gear went from 1.0028 (1e-3) to
+1.0010 (1e-5); with 0.2 us steps trapezoidal and gear agreed at 0.9991 (dev runs of loop4 without the
+exchange, tt). Cause: Newton's tolerance, reltol x 0.45 V = 0.45 mV at the default, against held
+differences of ~43 mV that must hold to 0.01%. Fix: the block benches that carry held states run at
+reltol 1e-5 (loop4, loop, gain, pedestal, droop). The full-IP benches cost twice as much at 1e-5
+(first 850 us of ir10k: 374 CPU-s at 1e-3, over 720 at 1e-5).
+
