@@ -39,7 +39,7 @@ test: tcltest ctrl-check signoff
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: extracted
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

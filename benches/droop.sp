@@ -17,7 +17,7 @@ iin 0 in pwl(0 {0.5*iu} {t0+15*T/16} {0.5*iu} {t0+15*T/16+1u} {-0.5*iu})
 rin in 0 1g
 cin in 0 1p
 Xcore in fb up dn y p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu2 vcm vcn tup2 tdn2 ty2 vdd 0
-+ sgc_core wa=84.22 wup=29.095 wdn=17.02 wy=24.72
++ sgc_core2
 
 * next stages: the A transconductors that the taps feed
 vfb fb fb_l 0

@@ -26,11 +26,11 @@ iinp 0 inp {0.5*bias_p}
 rinp inp 0 1g
 
 Xcm inm fbm upm dnm ym p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu1 vcm vcn tup1 tdn1 ty1 vdd 0
-+ sgc_core wa=73.72 wup=38.72 wdn=27.52 wy=7.22
++ sgc_core1
 Xcz inz fbz upz dnz yz p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu2 vcm vcn tup2 tdn2 ty2 vdd 0
-+ sgc_core wa=84.22 wup=29.095 wdn=17.02 wy=24.72
++ sgc_core2
 Xcp inp fbp upp dnp yp p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu3 vcm vcn tup3 tdn3 ty3 vdd 0
-+ sgc_core wa=63.22 wup=12.82 wdn=14.92 wy=21.22
++ sgc_core3
 
 * next stages: the A transconductors that the taps feed (w by the law, at most 100)
 vfm fbm fbm_l 0

@@ -42,16 +42,16 @@ i5 0 in5 pwl(0 0 {tramp} {0.25*m5*iu0} {tstep} {0.25*m5*iu0} {tstep+1u} {-0.25*m
 r5 in5 0 1g
 
 X1 in1 fb1 up1 dn1 y1 p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu1 vcm vcn tup1 tdn1 ty1 vdd 0
-+ sgc_core wa=73.72 wup=38.72 wdn=27.52 wy=7.22
++ sgc_core1
 X2 in2 fb2 up2 dn2 y2 p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu2 vcm vcn tup2 tdn2 ty2 vdd 0
-+ sgc_core wa=84.22 wup=29.095 wdn=17.02 wy=24.72
++ sgc_core2
 X3 in3 fb3 up3 dn3 y3 p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu3 vcm vcn tup3 tdn3 ty3 vdd 0
-+ sgc_core wa=63.22 wup=12.82 wdn=14.92 wy=21.22
++ sgc_core3
 X4 in4 fb4 up4 dn4 y4 p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu4 vcm vcn tup4 tdn4 ty4 vdd 0
-+ sgc_core wa=84.22 wup=8.095 wdn=7.22 wy=81.595
++ sgc_core4
 * core 5's dn tap is its y tap (c5)
 X5 in5 fb5 up5 dn5 y5 p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu5 vcm vcn tup5 tdn5 0 vdd 0
-+ sgc_core wa=73.72 wup=8.62 wdn=17.72 wy=7.22
++ sgc_core5
 
 * probes and loads: A transconductors in their diode role, tails from the second bank
 .subckt taps_load node tail vcm vcn vdd vss w=84.22

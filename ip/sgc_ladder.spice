@@ -10,19 +10,19 @@
 * in-cell, 16 units each side, gain 1
 Xin iin s1 ch_in vcm vcn ta_in tb_in vdd vss sgc_iocell wa=84.22 wb=84.22
 
-* cores: wa for m units; taps up, dn, y for a11 11/3, dn 13/5 8/5 7/5 2/3, up 11/4 6/5 3/4
-* 4/5, y 2/3 7/3 2 31/4 5/3
+* cores: the five sizes of ip/sgc_cores.spice (wa for m units; taps up, dn, y for a11 11/3,
+* dn 13/5 8/5 7/5 2/3, up 11/4 6/5 3/4 4/5, y 2/3 7/3 2 31/4 5/3), each drawn as its own cell
 X1 s1 s1 s1 s2 ysum p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu1 vcm vcn tup1 tdn1 ty1 vdd vss
-+ sgc_core wa=73.72 wup=38.72 wdn=27.52 wy=7.22
++ sgc_core1
 X2 s2 s2 s1 s3 ysum p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu2 vcm vcn tup2 tdn2 ty2 vdd vss
-+ sgc_core wa=84.22 wup=29.095 wdn=17.02 wy=24.72
++ sgc_core2
 X3 s3 s3 s2 s4 ysum p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu3 vcm vcn tup3 tdn3 ty3 vdd vss
-+ sgc_core wa=63.22 wup=12.82 wdn=14.92 wy=21.22
++ sgc_core3
 X4 s4 s4 s3 s5 ysum p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu4 vcm vcn tup4 tdn4 ty4 vdd vss
-+ sgc_core wa=84.22 wup=8.095 wdn=7.22 wy=81.595
++ sgc_core4
 * core 5: no y tap tail, its dead tap is parked on vss
 X5 s5 s5 s4 ysum vss p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb iu5 vcm vcn tup5 tdn5 vss vdd vss
-+ sgc_core wa=73.72 wup=8.62 wdn=17.72 wy=7.22
++ sgc_core5
 
 * out-cell, 11/2 and 19/2 units: gain 19/11, so the y taps keep their counts in range
 Xout ysum iout ch_out vcm vcn ta_out tb_out vdd vss sgc_iocell wa=29.095 wb=50.095

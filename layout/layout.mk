@@ -1,31 +1,27 @@
 # Drawn integrator core (Magic with the kit's device generators, sky130A).
-# make layout      build/layout/sgc_core.gds (and .mag with its sub-cells)
+# make layout      build/layout/sgc_core.gds (core-2 size) and sgc_core1..5.gds, the ladder's five
+#                  cores at their own sizes (and .mag with their sub-cells), one Magic run
 # make layout-png  doc/sgc_core.png, the drawn core as KLayout renders it
+# signoff/core.toml checks the five cores (DRC, LVS) and extracts them
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+CORE_NS := 1 2 3 4 5
+CORE_GDS := $(foreach n,$(CORE_NS),build/layout/sgc_core$(n).gds)
 
-.PHONY: layout layout-png extracted
+.PHONY: layout layout-png
 
-layout: build/layout/sgc_core.gds
+layout: build/layout/sgc_core.gds $(CORE_GDS)
 
-build/layout/sgc_core.gds: layout/sgc_core.tcl
+build/layout/sgc_core.gds $(CORE_GDS) &: layout/sgc_core.tcl
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sgc_core.tcl \
 		< /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	@for f in build/layout/sgc_core.gds $(CORE_GDS); do \
+		test -s $$f || { tail -20 build/layout/magic.log; echo "$$f not written"; exit 1; }; done
 
 layout-png: doc/sgc_core.png
 
 doc/sgc_core.png: build/layout/sgc_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1400
 
-# The extracted core as the benches instantiate it: Magic's netlist (signoff extract writes it only
-# after an LVS match) with the schematic's parameters declared on its .subckt line, unused, so a
-# bench that sizes sgc_core still parses; the drawing is the core-2 size whatever they say.
-extracted: build/layout/sgc_core_x.spice
-
-build/layout/sgc_core_x.spice: build/layout/sgc_core.gds ip/sgc_gm.spice ip/sgc_mem.spice ip/sgc_core.spice
-	$(SIGNOFF) extract layout/extract.toml sgc_core
-	sed '/^\.subckt sgc_core /s/$$/ wa=84.22 wup=29.095 wdn=17.02 wy=24.72/' build/extracted/sgc_core.spice > $@
-	@grep -q '^\.subckt sgc_core .* wy=24.72$$' $@ || { echo "no sgc_core subckt line in the extraction"; exit 1; }

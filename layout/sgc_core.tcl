@@ -168,10 +168,9 @@ proc gm {cell w} {
     wire m2 [X [sd MP 0]] $q [X [sd M7 $ks]] $q
     wire m2 [X [sd MP 2]] -$q [X [sd M8 $ks]] -$q
     wire m2 [expr {[X [ring MP l]] - 1.0}] 0 [X [sd MP [expr {$nfp - 1}]]] 0
-    if {$kd > 0} {
-        wire m2 [X [sd M7 0]] 0 [X [sd M7 $kd]] 0
-        wire m2 [X [sd M8 0]] 0 [X [sd M8 $kd]] 0
-    }
+    # drain bars (at least out to the cell centre, where the d1 and out columns drop)
+    wire m2 [X [sd M7 0]] 0 [expr {max([X [sd M7 $kd]], $x7)}] 0
+    wire m2 [X [sd M8 0]] 0 [expr {max([X [sd M8 $kd]], $x8)}] 0
     # pair well tap on the tail; cascode well tap on vdd
     set p [ring MP l]; vc [X $p] [Y $p]; v1 [X $p] [Y $p]
     set p [ring M8 r]; vc [X $p] [Y $p]; v1 [X $p] [Y $p]
@@ -197,8 +196,11 @@ proc gm {cell w} {
     # --- row 2: load cascodes M5 (d1, s3) under M7 and M6 (out, s4) under M8
     set N nc_5
     set yN [expr {$yP - [gy $P] - 1.6 - [gy $N]}]
+    # M6 under M8, or one load-cascode ring further right where the cascodes are narrower
+    # than it (one finger): its drain bar still reaches x8
+    set x6 [expr {$x7 + 2 * max([gx $C], [gx $N])}]
     put M5 $N $x7 $yN
-    put M6 $N $x8 $yN
+    put M6 $N $x6 $yN
     foreach m {M5 M6} {
         foreach k {0 2} { set p [sd $m $k 1.25]; v1 [X $p] [Y $p] }
         gbar $m 0 1
@@ -632,7 +634,7 @@ quad sgc_core_quad 84.22
 core sgc_core 84.22 29.095 17.02 24.72
 load sgc_core
 gds write sgc_core.gds
-# the ladder's five cores (ip/sgc_ladder.spice) as sgc_core1 .. sgc_core5 (layout/cores.spice)
+# the ladder's five cores (ip/sgc_ladder.spice) as sgc_core1 .. sgc_core5 (ip/sgc_cores.spice)
 foreach {n wa wup wdn wy} {
     1 73.72 38.72  27.52 7.22
     2 84.22 29.095 17.02 24.72

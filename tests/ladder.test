@@ -24,6 +24,23 @@ proc instances {path} {
 
 set ladder [instances [file join $here .. ip sgc_ladder.spice]]
 
+# the five core sizes: sgc_coreN's one instance of sgc_core in ip/sgc_cores.spice
+proc core_sizes {path} {
+    set channel [open $path r]
+    set text [string map [list "\n+" " "] [read $channel]]
+    close $channel
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (sgc_core\d)\s} $line -> cell]} continue
+        if {![regexp {^Xc\s.*\ssgc_core\s} $line]} continue
+        set params [dict create]
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $line] { dict set params $key $value }
+        dict set result $cell $params
+    }
+    return $result
+}
+set cores [core_sizes [file join $here .. ip sgc_cores.spice]]
+
 # the widths each core must have: its four exchanged transconductors, then up, dn and y taps
 proc expected_core {i} {
     global counts
@@ -36,7 +53,7 @@ proc expected_core {i} {
 
 foreach i {1 2 3 4 5} {
     test ladder-core$i "core $i's pair widths follow its tail counts" -body {
-        set p [dict get $ladder X$i]
+        set p [dict get $cores sgc_core$i]
         set got [lmap key {wa wup wdn wy} {dict get $p $key}]
         set bad {}
         foreach g $got e [expected_core $i] key {wa wup wdn wy} {
@@ -45,6 +62,15 @@ foreach i {1 2 3 4 5} {
         set bad
     } -result {}
 }
+
+test ladder-cores {the ladder's cores are sgc_core1 to sgc_core5, in order} -body {
+    set channel [open [file join $here .. ip sgc_ladder.spice] r]
+    set text [string map [list "\n+" " "] [read $channel]]
+    close $channel
+    lmap i {1 2 3 4 5} {
+        expr {[regexp "\nX$i \[^\n\]* sgc_core$i\\s*\n" $text] ? "ok" : "X$i"}
+    }
+} -result {ok ok ok ok ok}
 
 test ladder-in-cell {the in-cell's halves are 8 units each, gain 1} -body {
     set p [dict get $ladder Xin]
@@ -60,7 +86,7 @@ test ladder-out-cell {the out-cell's halves carry g: 11/4 and 19/4 units} -body 
 
 test ladder-bin {every pair width is inside the 7 to 100 um bin} -body {
     set bad {}
-    dict for {name p} $ladder {
+    dict for {name p} [dict merge $ladder $cores] {
         dict for {key value} $p {
             if {[string match w* $key] && ($value < 7.01 || $value > 100)} { lappend bad $name.$key }
         }
