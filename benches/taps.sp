@@ -5,6 +5,9 @@ Tap gains of the five cores against their tail counts, tails from the bank, DC
 * go to ratios.txt, which meas/taps.tcl holds against design/abc.tcl's counts. Every output
 * goes through a 0 V probe into a summing node held by an A transconductor, as in the ladder.
 .include benches/fixture.inc
+* reltol 1e-5: at the default 1e-3 Newton may leave 0.45 mV on a summing node, 0.7% of the
+* smallest tap's current (2/3 of a unit)
+.options reltol=1e-5
 .param tramp=100u tstep=600u iu0={40n/8}
 .csparam tend=800u
 * the ladder's cores: units m and the widths of sgc_ladder.spice
