@@ -60,12 +60,13 @@ list after each run.
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off; its checks are not part of this
-repository), ngspice 45, Yosys with read_slang, tclsh 8.6 with tcllib 2.0, the SKY130 kit under
-`$PDK_ROOT` (sky130A) and gnuplot for the plot.
+repository), ngspice 45, Yosys with read_slang, Magic 8.3 (the drawn cores), tclsh 8.6 with tcllib
+2.0, the SKY130 kit under `$PDK_ROOT` (sky130A) and gnuplot for the plot.
 
 ```
 make              # full-IP impulse response at the typical corner, plot in doc/ir10k_tt.png
-make test         # tcltest, the logic netlist check, then signoff run on every configuration
+make layout       # the five drawn cores (Magic), build/layout/sgc_core1..5.gds
+make test         # tcltest, the logic netlist check, the layouts, then signoff run on every configuration
 make crossings    # each block's shortest bench at the crossings of the ranges, doc/crossings.md
 make ir-mismatch  # ir10k over 8 fixed mismatch seeds at tt, doc/mismatch.md
 ```
@@ -127,12 +128,13 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 
 | block | file | content |
 |---|---|---|
-| transconductor | ip/sgc_gm.spice | lvt PMOS pair in weak inversion, W by its tail count, lvt cascodes on vcm, NMOS wide-swing cascode mirror of series 0.6/20 units |
+| transconductor | ip/sgc_gm.spice | regular-Vt PMOS pair in weak inversion on its own well (body on the tail), W by its tail count, lvt L = 1.2 cascodes on vcm, NMOS cascode mirror of series 0.6/20 units |
 | memory | ip/sgc_mem.spice | two identical transconductors that exchange the A and B roles on `ex`, S1 and S2 (identical transmission gates), MIM hold caps, clear switch |
-| integrator | ip/sgc_core.spice | local quad (one diode and four identical tails), mem1 (p1, ex1), mem2 (p2, ex2, its B is the loop tap), taps up, dn, y |
+| integrator | ip/sgc_core.spice | local quad (one diode, held at the tails' voltage, and four identical tails), mem1 (p1, ex1), mem2 (p2, ex2, its B is the loop tap), taps up, dn, y |
+| ladder cores | ip/sgc_cores.spice, layout/sgc_core.tcl | sgc_core1 to sgc_core5: the integrator at the ladder's five sizes, each drawn in Magic from the kit's generators and simulated extracted |
 | gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch`, each role two transconductors in parallel |
 | ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
-| bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm and vcn replicas, start-up |
+| bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm (moderate-inversion replica, ~0.45 V) and vcn replicas, start-up |
 | wake comparator | ip/wake_cmp.spice | summing-node input, two-sided threshold of 0.2 I_u, current-starved decision |
 | control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, exchange and chop bits, clear, sticky wake |
 | top | ip/bielet.spice | ladder, bank, comparator and the control logic as kit standard cells |

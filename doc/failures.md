@@ -218,3 +218,21 @@ differences of ~43 mV that must hold to 0.01%. Fix: the block benches that carry
 reltol 1e-5 (loop4, loop, gain, pedestal, droop). The full-IP benches cost twice as much at 1e-5
 (first 850 us of ir10k: 374 CPU-s at 1e-3, over 720 at 1e-5).
 
+
+## Drawing the core
+Seen while drawing layout/sgc_core.tcl (signoff run on the scratch configurations, DRC and LVS):
+guard-ring sides shared by different device cells put their contact arrays out of step (licon.2;
+fix: separate rings joined in li); a MIM's m3 bottom plate tied with plain m3 broke capm.11 and
+capm.2b (fix: through the cap's own m4 stub, via3 pads 1.6 um clear); the lone gate contact of the
+minimum switches was under the m1 minimum area (fix: a longer m1 patch); via boxes off the 5 nm grid
+came out under-size (fix: snap the centre first). For the five sizes, the one-finger cascodes of the
+narrow taps had no drain bar to the cell's centre (d1 and out open in LVS) and their rings overlapped
+the wider load cascodes below (59 to 118 Magic errors, diff/tap.3 in KLayout); fix: drain bars to the
+centre, the output cascode at a pitch of twice the wider half-width. Pairs under 14 um (7.22, 8.095,
+8.62, 12.82) cannot be ABBA with every finger inside the 7 um bin, so they are drawn AB.
+
+## The schematic's wire loads refused by LVS
+Seen: LVS of the drawn core refused the schematic: the estimated wire loads (Cw lines in sgc_gm,
+sgc_mem, sgc_core) are ideal elements. Fix: they are gone; the drawn cores' extraction carries the
+wiring (2.8 to 3.1 pF a core, signoff run signoff/core.toml), and the benches that simulate the
+cores take them extracted.
