@@ -236,3 +236,17 @@ Seen: LVS of the drawn core refused the schematic: the estimated wire loads (Cw 
 sgc_mem, sgc_core) are ideal elements. Fix: they are gone; the drawn cores' extraction carries the
 wiring (2.8 to 3.1 pF a core, signoff run signoff/core.toml), and the benches that simulate the
 cores take them extracted.
+
+## The full IP with the extracted cores
+Seen: with the five drawn cores extracted in bielet.toml, ir10k gave 194.6% IR error at tt (4.7% at one
+other corner), scale found no positive sample in k = 1 to 15 at either temperature, powerup settled at
+1400 / 700 / 1400 us, and the taps bench at ff_hot read every tap 3 to 69% off (signoff run of e467f55,
+and signoff sim taps at reltol 1e-5). The same benches on the schematic cores gave 1.58% at tt and taps
+within 0.35%. The drawn cores pass DRC and LVS and hold core_pedestal (0.40% worst) on their own
+(signoff run signoff/core.toml). Cause not found yet; bielet.toml keeps the cores schematic and the
+item stands in signoff/pending (extracted_ip).
+
+## Tap gains set by the simulator's tolerance
+Seen: the taps bench read the 2/3-unit y1 tap 0.15% off with the schematic wire loads and 1.34% off
+without them (schematic, tt). Cause: at reltol 1e-3 Newton may leave 0.45 mV on a summing node, 0.7% of
+a 3.3 nA tap. Fix: the taps bench runs at reltol 1e-5 (worst tap 0.35% at tt, schematic).
