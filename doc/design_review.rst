@@ -170,7 +170,8 @@ Review of the first landing (R10 to R19)
      - ir10k took 45 to 48 CPU-minutes a corner; CI about an hour.
      - serious
      - KLU for the full-IP decks; counted bank arrays as one device each; the logic's smaller
-       slot counter. The 10 CPU-minute target for 70 periods is not met.
+       slot counter. ir10k now takes about 44 CPU-minutes a corner for the IP and its twin (22 an
+       IP, tt, commit e73b4a8); the 10 CPU-minute target for 70 periods is not met.
      - CPU figures in the closing note; ``cpu_budget`` pending.
    * - R15
      - The fb tail trim held at tt only and blocked the exchange.
@@ -197,5 +198,41 @@ Review of the first landing (R10 to R19)
      - The idle twin swung to -6.4 nA after the clear and settled at +2.4 nA DC, so the pulse
        never crossed the threshold at tt.
      - serious
-     - ir10k prints the idle twin's largest magnitude and its DC and fs/2 parts.
+     - ir10k prints the idle twin's largest magnitude and its DC and fs/2 parts. The remaining
+       swing (-0.128 I_u at k = 11, tt) is the filter's step response (peak 9.5 a unit of input,
+       design/abc.tcl) to the 0.45 nA that the bench's 1 GOhm source draws from the input at vcm,
+       not a cell offset; wake_on_pulse is met at tt.
      - ``idle_peak``, ``idle_dc`` and ``idle_ripple`` rows; ``wake_on_pulse``.
+
+Found in this revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - Each transconductor output ran ~0.9 nS: an lvt pair's V_SG is all the room its drain and
+       cascode share, so the loop ran ~1% low a period.
+     - serious
+     - Regular-Vt pair on its own well, lvt L = 1.2 cascodes, vcm ~0.45 V from a replica, quad
+       diode at the tails' voltage (0.07 nS).
+     - ``loop_gain_typ``, ``loop_gain`` (loop4); doc/failures.md.
+   * - F2
+     - At ngspice's default reltol the held states moved 0.3% a period and small taps 0.7%.
+     - serious
+     - Block benches with held states and taps at reltol 1e-5; the full-IP benches at the
+       default (cost).
+     - loop4, taps, pedestal, droop, gain, loop decks.
+   * - F3
+     - One drawn core could not stand in for the ladder's five sizes.
+     - serious
+     - Five drawn cells sgc_core1 to sgc_core5 (ip/sgc_cores.spice); the full IP on their
+       extractions is still broken.
+     - signoff/core.toml (DRC, LVS, core_pedestal, the LVS fault); ``extracted_ip`` pending.
+
