@@ -48,7 +48,9 @@ reset
 echo "slow_t1 $&t1" >> timing.txt
 echo "slow_tpulse $&tpulse" >> timing.txt
 echo "slow_period $&period" >> timing.txt
-tran 2u $&tstop 0 10u
+* steps of at most 2 us, as at 10 kHz: at 10 us the trapezoidal rule rang on the kit flops'
+* internal nodes and a slot was lost at 27 C (doc/failures.md)
+tran 2u $&tstop 0 2u
 let y = vy1#branch
 let ytwin = vy2#branch
 let p2 = xdut.xip.p2

@@ -170,8 +170,8 @@ Review of the first landing (R10 to R19)
      - ir10k took 45 to 48 CPU-minutes a corner; CI about an hour.
      - serious
      - KLU for the full-IP decks; counted bank arrays as one device each; the logic's smaller
-       slot counter. ir10k now takes about 44 CPU-minutes a corner for the IP and its twin (22 an
-       IP, tt, commit e73b4a8); the 10 CPU-minute target for 70 periods is not met.
+       slot counter. ir10k now takes 38 minutes of one thread a corner for the IP and its twin (19
+       an IP, tt, signoff run of 694e614); the 10 CPU-minute target for 70 periods is not met.
      - CPU figures in the closing note; ``cpu_budget`` pending.
    * - R15
      - The fb tail trim held at tt only and blocked the exchange.
@@ -199,9 +199,10 @@ Review of the first landing (R10 to R19)
        never crossed the threshold at tt.
      - serious
      - ir10k prints the idle twin's largest magnitude and its DC and fs/2 parts. The remaining
-       swing (-0.128 I_u at k = 11, tt) is the filter's step response (peak 9.5 a unit of input,
-       design/abc.tcl) to the 0.45 nA that the bench's 1 GOhm source draws from the input at vcm,
-       not a cell offset; wake_on_pulse is met at tt.
+       swing (0.123 I_u at tt, 0.110 at ff_hot, 0.092 at ss_cold) is the filter's step response
+       (peak 9.5 a unit of input, design/abc.tcl) to the 0.39 to 0.50 nA that the bench's 1 GOhm
+       source draws from the input at vcm, not a cell offset; wake_on_pulse is met at every corner
+       (4 to 5 read instants of 5, signoff run of 694e614).
      - ``idle_peak``, ``idle_dc`` and ``idle_ripple`` rows; ``wake_on_pulse``.
 
 Found in this revision
@@ -232,7 +233,15 @@ Found in this revision
    * - F3
      - One drawn core could not stand in for the ladder's five sizes.
      - serious
-     - Five drawn cells sgc_core1 to sgc_core5 (ip/sgc_cores.spice); the full IP on their
-       extractions is still broken.
+     - Five drawn cells sgc_core1 to sgc_core5 (ip/sgc_cores.spice). The full-IP benches still
+       take their schematics: on the extractions the trapezoidal rule rings (F4).
      - signoff/core.toml (DRC, LVS, core_pedestal, the LVS fault); ``extracted_ip`` pending.
-
+   * - F4
+     - The trapezoidal rule rang point to point on stiff nodes once the step grew: a slot lost
+       in scale's 2 kHz run at 27 C (10 us steps), tap currents read 0.6% off on the schematic and
+       up to 69% off on the extracted cores.
+     - serious
+     - scale's 2 kHz run steps at most 2 us; taps runs Gear-2 (nothing is held there). Gear-2
+       is no general fix: at 2 us steps it reads loop4's gain 0.17% high (0.2 us steps agree
+       with the trapezoidal rule at 2 us).
+     - ``peak_ratio`` (scale), ``tap_gains`` (taps); doc/failures.md.

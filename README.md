@@ -23,35 +23,43 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 
 ## Results
 
-Schematic figures (no layout is drawn yet), before trim at mid-scale code 4, bias from the bank
-and logic from its kit-cell netlist in every full-IP bench. Every figure below is from one run:
-`signoff run signoff/bielet.toml` on commit 344bc8c, started at 02:47 UTC on 2026-12-22 in the
-work tree, in which ir10k took about 51 CPU-minutes a corner and scale about 65 a temperature
-(both clocks). Rows marked unmet stand in `signoff/pending` with their reasons.
+Schematic figures, before trim at mid-scale code 4, bias from the bank and logic from its kit-cell
+netlist in every full-IP bench. The five integrator cores are drawn (layout/sgc_core.tcl, below) and
+pass DRC, LVS and core_pedestal extracted in `signoff run signoff/core.toml`, but the full-IP and
+block benches of bielet.toml still simulate their schematics (`extracted_ip` in signoff/pending:
+the trapezoidal rule rings on the extraction's stiff nodes; doc/failures.md). Unless a cell says
+otherwise, every figure is from one run: `signoff run signoff/bielet.toml` on 694e614, started at
+14:10 UTC on 2026-12-22 in the work tree, in which ir10k took 38 minutes of one thread a corner for
+the IP and its twin. Taps are from `signoff sim signoff/bielet.toml taps` with Gear-2 (this
+commit's deck, 16:05 UTC); peak_ratio is from `signoff sim signoff/bielet.toml scale` with
+the 2 kHz run at 2 us steps (this commit's deck, 15:57 UTC). Rows marked unmet stand in
+`signoff/pending` with their reasons.
 
 ![impulse response at tt](doc/ir10k_tt.png)
 
-The plot is that run's ir10k at tt (transistors, schematic) against C (I+A)^(k-1) B.
+The plot is ir10k at tt from an earlier run (344bc8c, IR error 14.5% then) against
+C (I+A)^(k-1) B; it has not been remade from this revision.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 14.5 (unmet) | 14.1 (unmet) | 24.5 (unmet) |
-| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.63 | 3.30 |
-| comparator high around the peak, read instants of 5 | at least 1 | 0 (unmet) | 0 (unmet) | 0 (unmet) |
+| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 1.44 | 6.88 | 1.71 |
+| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.62 | 3.28 |
+| comparator high around the peak, read instants of 5 | at least 1 | 5 | 4 | 4 |
 | comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 |
-| idle twin: largest, DC, fs/2, I_u | 0.1, 0.05, 0.05 | 0.133 (unmet), 0.007, 0.008 | 0.146 (unmet), 0.010, 0.007 | 0.123 (unmet), 0.016, 0.012 |
-| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.962 at 27 C, 4.957 at 70 C | | |
-| pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.092, 0.090, 0.088 | 5.24 (unmet), 0.073, 0.142 | 0.101, 0.094, 0.073 |
-| droop over 250 us at 2 kHz, 70 C, % | 2 | 0.019 | 0.064 | 0.035 |
-| memory-cell gain sigma over mean, 30 seeds, % | 2 | 0.97 | | |
-| loop gain per period (own row 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere) | | 0.9913 (unmet) | 0.9886 (unmet) | 0.9859 (unmet) |
-| loop gain sigma over mean, 30 seeds, % (own row 0.1) | | 0.058 | | |
-| worst tap gain against its count, % (own row 0.5) | | 0.70 (unmet) | 0.64 (unmet) | 1.46 (unmet) |
-| summing-node error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.0003 | 0.0003 | 0.0004 |
-| loop phase margin, S1 open and closed, deg | 60 | 95.5, 81.0 | 95.7, 81.5 | 95.6, 81.4 |
-| vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.008, 0.009 | 0.022, 0.008 | 0.002, 0.017 |
-| power-up settling, us | 1000 | 100 | 100 | 1100 (unmet) |
+| idle twin: largest, DC, fs/2, I_u (own rows) | 0.1, 0.05, 0.05 | 0.123 (unmet), 0.010, 0.013 | 0.092, 0.003, 0.003 | 0.110 (unmet), 0.004, 0.004 |
+| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.982 at 27 C, 4.914 at 70 C | | |
+| pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.032, 0.026, 0.017 | 0.142, 0.257, 0.290 | 0.032, 0.041, 0.018 |
+| droop over 250 us at 2 kHz, 70 C, % | 2 | 0.28 | 0.19 | 0.44 |
+| memory-cell gain sigma over mean, 30 seeds, % | 2 | 1.00 | | |
+| loop gain per period (own rows 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere) | | 0.99863 (unmet) | 0.99968 | 0.99801 |
+| loop gain sigma over mean, 30 seeds, % (own row 0.1) | | 0.063 | | |
+| worst tap gain against its count, % (own row 0.5) | | 0.35 | 0.23 | 0.33 |
+| summing-node error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.002 | 0.003 | 0.002 |
+| loop phase margin, S1 open and closed, deg | 60 | 78.7, 71.6 | 78.6, 72.1 | 79.8, 71.6 |
+| vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.005, 0.009 | 0.091, 0.008 | 0.002, 0.017 |
+| power-up settling, us | 1000 | 300 | 500 | 600 |
 | logic slot, exchange, start, wake, enable errors | 0 | 0 | 0 | 0 |
+| drawn cores (extracted; `signoff run signoff/core.toml`, SIGNOFF PASS, this commit's tree, 16:14 UTC): DRC errors, LVS, core_pedestal % | 0, match, 1 | 0, 5 of 5 match, 0.030 to 0.405 over the corners (0.405 at ss_cold) | | |
 
 Only the last line of `signoff run` decides: **only SIGNOFF PASS is signed off**. Every row not
 met, and every part not built yet, is listed in `signoff/pending` with its reason; CI prints that
@@ -131,7 +139,7 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | transconductor | ip/sgc_gm.spice | regular-Vt PMOS pair in weak inversion on its own well (body on the tail), W by its tail count, lvt L = 1.2 cascodes on vcm, NMOS cascode mirror of series 0.6/20 units |
 | memory | ip/sgc_mem.spice | two identical transconductors that exchange the A and B roles on `ex`, S1 and S2 (identical transmission gates), MIM hold caps, clear switch |
 | integrator | ip/sgc_core.spice | local quad (one diode, held at the tails' voltage, and four identical tails), mem1 (p1, ex1), mem2 (p2, ex2, its B is the loop tap), taps up, dn, y |
-| ladder cores | ip/sgc_cores.spice, layout/sgc_core.tcl | sgc_core1 to sgc_core5: the integrator at the ladder's five sizes, each drawn in Magic from the kit's generators and simulated extracted |
+| ladder cores | ip/sgc_cores.spice, layout/sgc_core.tcl | sgc_core1 to sgc_core5: the integrator at the ladder's five sizes, each drawn in Magic from the kit's generators; extracted in signoff/core.toml, schematic in bielet.toml (`extracted_ip` pending) |
 | gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch`, each role two transconductors in parallel |
 | ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
 | bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm (moderate-inversion replica, ~0.45 V) and vcn replicas, start-up |

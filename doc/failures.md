@@ -243,8 +243,36 @@ other corner), scale found no positive sample in k = 1 to 15 at either temperatu
 1400 / 700 / 1400 us, and the taps bench at ff_hot read every tap 3 to 69% off (signoff run of e467f55,
 and signoff sim taps at reltol 1e-5). The same benches on the schematic cores gave 1.58% at tt and taps
 within 0.35%. The drawn cores pass DRC and LVS and hold core_pedestal (0.40% worst) on their own
-(signoff run signoff/core.toml). Cause not found yet; bielet.toml keeps the cores schematic and the
-item stands in signoff/pending (extracted_ip).
+(signoff run signoff/core.toml).
+Traced on the taps bench at ff_hot (dev runs of the signoff deck, extracted and schematic): the node
+voltages agreed within 1.5 mV, but the extracted run's tap currents jumped between two values from one
+time point to the next (fb1 -8.16 and -8.51 nA) long after the input had settled: the trapezoidal
+rule's undamped ringing, once the step grows to 5 us, on the stiff nodes that the extraction's
+femtofarad couplings add. Gear-2 (.options method=gear) removes it: the extracted deck then reads fb1
+-8.337 nA, steady, against the schematic's -8.342, and signoff sim taps at ff_hot on the extracted
+cores gave 0.31% worst. But Gear-2 is no fix at the benches' steps: loop4 at tt read 1.00032 a period
+with Gear at 2 us steps against 0.99862 with Gear and 0.99859 with the trapezoidal rule at 0.2 us
+steps (the trapezoidal rule at 2 us gives 0.99863), and a signoff run of 694e614 with every bench on Gear-2 and the cores extracted (work tree, 15:17
+UTC) gave powerup 900 / 100 / 1300 us: at ff_hot some periods drew 2 to 3 uA more for about 12 us in slot 5
+(a charge meter on the supply agreed with the integrated current; cause not found). The taps bench, which
+holds nothing, now runs Gear-2 (0.35% worst over the three corners, schematic, signoff sim of this
+commit's deck; with the trapezoidal rule it read 0.59% at 5 us steps and 5.3% at 0.5 us). The other
+benches stay on the trapezoidal rule, bielet.toml keeps the cores schematic, and the item stays in signoff/pending
+(extracted_ip): the remedy is finer steps in the full-IP benches, whose cost is not yet measured.
+
+## A slot lost at 2 kHz
+Seen: scale at tt, 27 C (signoff run of 694e614): the 2 kHz run's p2 rose one slot early from period 4
+on (counted from 0), so the post refused read instant 1 (p2 high at the end of slot 3). A dev run of the
+same deck with the flops' nodes saved showed it: on the edge into slot 4, flop b took the values that
+a and p2 reached 2 ns after that same edge, and its internal nodes then rang point to point (1.76 and
+1.84 V) while the step grew to 10 us. The same deck with steps of at most 2 us kept every slot. Cause, as far
+as found: the kit flops are resolved only as well as the step control follows them just after the
+clock edge; the flop cannot take a value 2 ns after its edge. The trapezoidal rule at 10 us steps lost
+the slot here, and the signoff run with Gear-2 and the extracted cores (above) lost slots too, in
+ir10k at tt and ss_cold and in scale at both temperatures (at 2 us steps; its ir10k at ff_hot kept
+every slot and gave 4.19%). Fix for now: the 2 kHz run steps at most 2 us, as the 10 kHz run does,
+the setting under which every full-IP run of 694e614 kept its slots; the ir10k and scale posts check p2 at
+each read instant and fails the run on a lost slot.
 
 ## Tap gains set by the simulator's tolerance
 Seen: the taps bench read the 2/3-unit y1 tap 0.15% off with the schematic wire loads and 1.34% off
