@@ -9,8 +9,8 @@ Tap gains of the five cores against their tail counts, tails from the bank, DC
 * smallest tap's current (2/3 of a unit)
 .options reltol=1e-5
 * Gear-2: the trapezoidal rule rings point to point on the tap currents once the step grows
-* (worst tap 0.59% at ff_hot at 5 us steps, 5.3% at 0.5 us); nothing is held here, so Gear's
-* damping costs no accuracy (doc/failures.md)
+* (worst tap 0.59% at ff_hot at 5 us steps, 5.3% at 0.5 us); nothing is held here, and with
+* Gear the extracted and schematic decks read fb1 within 0.07% of each other (doc/failures.md)
 .options method=gear
 .param tramp=100u tstep=600u iu0={40n/8}
 .csparam tend=800u
