@@ -3,6 +3,10 @@ Bielet impulse response at a 10 kHz sample clock, with its pulse-free twin
 * second clk edge after it (t0); the pulse covers period k0 with both edges in slot 7; y[k] is
 * read 1 us before the end of slot 3 of period k0 + k, so the twin subtracts drift, offsets and
 * the fs/2 ripple sample by sample. The instants go to timing.txt for the measurement.
+* The twin is the same circuit run again with the pulse off (alterparam and reset keep the run's
+* mismatch draw), so under mismatch it carries the same offsets and drift as the pulse run (R1).
+* It runs first: the supply current and the idle figures are read on its own time points, and
+* the pulse run's vectors are interpolated onto them (both runs have points on every clock edge).
 .include ip/sgc_ladder.spice
 .include ip/bielet_ctrl.spice
 .include ip/bielet.spice
@@ -10,8 +14,13 @@ Bielet impulse response at a 10 kHz sample clock, with its pulse-free twin
 
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
+* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
+* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
+.options xmu=0.49
 .param tramp=100u
 .param T=100u tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=8 iu=40n upulse={0.4*iu}
+* pulse_on: 0 for the twin, 1 for the pulse run
+.param pulse_on=0
 .csparam t1={t0+(k0+1)*T+4*tclk-1u}
 .csparam period={T}
 .csparam p0={t0+10*T}
@@ -25,13 +34,11 @@ vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+50n} {vdd})
 
 * one-period pulse of 0.4 I_u, 1 us edges; the twin's input stays idle
-iin1 0 in1 pwl(0 0 {t0+k0*T-tclk/2} 0 {t0+k0*T-tclk/2+1u} {upulse} {t0+(k0+1)*T-tclk/2} {upulse}
-+ {t0+(k0+1)*T-tclk/2+1u} 0)
+iin 0 in pwl(0 0 {t0+k0*T-tclk/2} 0 {t0+k0*T-tclk/2+1u} {pulse_on*upulse} {t0+(k0+1)*T-tclk/2}
++ {pulse_on*upulse} {t0+(k0+1)*T-tclk/2+1u} 0)
 
-Xdut clks rsts in1 yo1 yi1 fixture_ip
-vy1 yo1 yi1 0
-Xtwin clks rsts in2 yo2 yi2 fixture_ip
-vy2 yo2 yi2 0
+Xdut clks rsts in yo yi fixture_ip
+vy yo yi 0
 
 .control
 set num_threads=1
@@ -43,15 +50,22 @@ echo "p0 $&p0" >> timing.txt
 echo "np $&np" >> timing.txt
 echo "u $&u" >> timing.txt
 echo "iu $&iu" >> timing.txt
-save vy1#branch vy2#branch v.xtwin.vsup#branch xdut.xip.p2 xdut.xip.cmp xtwin.xip.cmp
+save vy#branch v.xdut.vsup#branch xdut.xip.p2 xdut.xip.cmp
+* the twin
 tran 0.5u $&tstop 0 2u
-let y = vy1#branch
-let ytwin = vy2#branch
-let isup = v.xtwin.vsup#branch
-let p2 = xdut.xip.p2
-let cmp = xdut.xip.cmp
-let cmptwin = xtwin.xip.cmp
-wrdata ir10k.txt y ytwin isup p2 cmp cmptwin
 rusage cputime
+* the pulse run, same mismatch draw
+alterparam pulse_on=1
+reset
+tran 0.5u $&tstop 0 2u
+rusage cputime
+setplot tran1
+let ytwin = vy#branch
+let isup = v.xdut.vsup#branch
+let cmptwin = xdut.xip.cmp
+let y = interpolate(tran2.vy#branch)
+let p2 = interpolate(tran2.xdut.xip.p2)
+let cmp = interpolate(tran2.xdut.xip.cmp)
+wrdata ir10k.txt y ytwin isup p2 cmp cmptwin
 .endc
 .end

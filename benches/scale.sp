@@ -1,7 +1,9 @@
 Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 * one run a clock; rst_n rises at trst, once the bank has settled; the pulse is in period k0 and
 * the response is read to period k0 + 31, so the first lobe (peak at k = 11) lies well inside
-* the first half of the samples; the instants go to timing.txt, prefixed by the clock
+* the first half of the samples; the instants go to timing.txt, prefixed by the clock.
+* Each clock's twin is the same circuit run first with the pulse off (alterparam and reset keep
+* the run's mismatch draw); the pulse run's vectors are interpolated onto the twin's time points.
 .include ip/sgc_ladder.spice
 .include ip/bielet_ctrl.spice
 .include ip/bielet.spice
@@ -10,8 +12,13 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 .param Tfast=100u Tslow=500u
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
+* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
+* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
+.options xmu=0.49
 .param tramp=100u
 .param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 iu=40n upulse={0.4*iu} tread={T/100}
+* pulse_on: 0 for the twin, 1 for the pulse run
+.param pulse_on=0
 .csparam t1={t0+(k0+1)*T+4*tclk-tread}
 .csparam tpulse={t0+k0*T+4*tclk-tread}
 .csparam period={T}
@@ -20,41 +27,52 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+50n} {vdd})
-iin1 0 in1 pwl(0 0 {t0+k0*T-tclk/2} 0 {t0+k0*T-tclk/2+1u} {upulse} {t0+(k0+1)*T-tclk/2} {upulse}
-+ {t0+(k0+1)*T-tclk/2+1u} 0)
+iin 0 in pwl(0 0 {t0+k0*T-tclk/2} 0 {t0+k0*T-tclk/2+1u} {pulse_on*upulse} {t0+(k0+1)*T-tclk/2}
++ {pulse_on*upulse} {t0+(k0+1)*T-tclk/2+1u} 0)
 
-Xdut clks rsts in1 yo1 yi1 fixture_ip
-vy1 yo1 yi1 0
-Xtwin clks rsts in2 yo2 yi2 fixture_ip
-vy2 yo2 yi2 0
+Xdut clks rsts in yo yi fixture_ip
+vy yo yi 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vy1#branch vy2#branch xdut.xip.p2
+save vy#branch xdut.xip.p2
 echo "fast_t1 $&t1" > timing.txt
 echo "fast_tpulse $&tpulse" >> timing.txt
 echo "fast_period $&period" >> timing.txt
+* 10 kHz: the twin (tran1), then the pulse run (tran2)
 tran 0.5u $&tstop 0 2u
-let y = vy1#branch
-let ytwin = vy2#branch
-let p2 = xdut.xip.p2
-wrdata scale10k.txt y ytwin p2
 rusage cputime
+alterparam pulse_on=1
+reset
+tran 0.5u $&tstop 0 2u
+rusage cputime
+setplot tran1
+let ytwin = vy#branch
+let y = interpolate(tran2.vy#branch)
+let p2 = interpolate(tran2.xdut.xip.p2)
+wrdata scale10k.txt y ytwin p2
 let slow = tslow
 alterparam T = $&slow
+alterparam pulse_on=0
 reset
 echo "slow_t1 $&t1" >> timing.txt
 echo "slow_tpulse $&tpulse" >> timing.txt
 echo "slow_period $&period" >> timing.txt
-* steps of at most 2 us, as at 10 kHz: at 10 us the trapezoidal rule rang on the kit flops'
-* internal nodes and a slot was lost at 27 C (doc/failures.md)
+* 2 kHz: the twin (tran3), then the pulse run (tran4); steps of at most 2 us, as at 10 kHz: at
+* 10 us the trapezoidal rule rang on the kit flops' internal nodes and a slot was lost at 27 C
+* (doc/failures.md)
 tran 2u $&tstop 0 2u
-let y = vy1#branch
-let ytwin = vy2#branch
-let p2 = xdut.xip.p2
-wrdata scale2k.txt y ytwin p2
 rusage cputime
+alterparam pulse_on=1
+reset
+tran 2u $&tstop 0 2u
+rusage cputime
+setplot tran3
+let ytwin = vy#branch
+let y = interpolate(tran4.vy#branch)
+let p2 = interpolate(tran4.xdut.xip.p2)
+wrdata scale2k.txt y ytwin p2
 .endc
 .end
