@@ -6,9 +6,6 @@ Droop of the SGC memory over a 250 us hold at a 2 kHz clock
 * held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
 * by 0.3% a period; benches/loop4.sp)
 .options reltol=1e-5
-* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
-* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
-.options xmu=0.49
 .param T=500u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -7,9 +7,6 @@ Held-current pedestal of the SGC memory when S1 opens, at -0.5, 0 and +0.5 of ce
 * held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
 * by 0.3% a period; benches/loop4.sp)
 .options reltol=1e-5
-* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
-* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
-.options xmu=0.49
 .param T=100u t0=1000u iu=40n bias_m={7*iu/8} bias_z={8*iu/8} bias_p={6*iu/8}
 .csparam bias_m={bias_m}
 .csparam bias_z={bias_z}

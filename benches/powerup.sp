@@ -8,9 +8,6 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
-* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
-* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
-.options xmu=0.49
 .param tramp=100u
 .param T=100u tclk={T/8} iu=40n
 .csparam tstart={tramp}

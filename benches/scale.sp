@@ -12,9 +12,6 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 .param Tfast=100u Tslow=500u
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
-* xmu 0.49: the trapezoidal rule with a trace of backward Euler; the pure rule rings point to
-* point on the extracted cores' stiff nodes once the step grows (doc/failures.md)
-.options xmu=0.49
 .param tramp=100u
 .param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 iu=40n upulse={0.4*iu} tread={T/100}
 * pulse_on: 0 for the twin, 1 for the pulse run

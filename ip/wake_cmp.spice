@@ -68,6 +68,25 @@ XSFP2 sf1 pbias sf2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=
 XSFP3 sf2 pbias sf3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSFP4 sf3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
+* regeneration on the switch nodes: the starved pull-up alone brought swr and swf up at ith/8,
+* some microseconds through the nand's conduction window, which drew 2 to 20 uA there (powerup
+* at ff_hot, extracted cores: up to 0.26 uA averaged over a period in the comparator). An
+* inverter with a 0.42/8 header (its own through-current at most about 1 uA) turns on a keeper
+* (two 0.42/20 in series, 0.2 to 0.3 uA) once the node passes about 0.5 V, so the node snaps to
+* vdd. The decision node rises only to about 0.7 V (the pair's tail sits on vcm), where XSR
+* and XSF sink 1 to 2 uA: a 0.42/8 keeper (about 2 uA at ff_hot) held swr there and never let
+* out rise on the slow ramp of cmp_dc (signoff sim of the first cut), so the keeper is weaker
+XIRH irh vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIRP swrb swr irh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIRN swrb swr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKR1 swr swrb kr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKR2 kr1 swrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFH ifh vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFP swfb swf ifh vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFN swfb swf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF1 swf swfb kf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKF2 kf1 swfb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * out: nand of the active-low switch nodes
 XOP1 out swr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOP2 out swf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

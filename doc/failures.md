@@ -278,3 +278,45 @@ each read instant and fails the run on a lost slot.
 Seen: the taps bench read the 2/3-unit y1 tap 0.15% off with the schematic wire loads and 1.34% off
 without them (schematic, tt). Cause: at reltol 1e-3 Newton may leave 0.45 mV on a summing node, 0.7% of
 a 3.3 nA tap. Fix: the taps bench runs at reltol 1e-5 (worst tap 0.35% at tt, schematic).
+
+## The wake comparator's through-current
+Seen: with the cores extracted, powerup settled at 1400 us at tt and ff_hot; the per-period supply
+current was steady but for single periods 2 to 15% high. 0 V probes on each block's supply (dev run
+of powerup at ff_hot) put all of it in wake_cmp: 0.15 to 0.26 uA averaged over such a period against
+0.016 uA in the others, in 2 to 20 uA pulses while out sat mid-rail. Cause: after a decision the
+switch nodes swr and swf came back up on their ith/8 starved pull-ups, some microseconds through the
+output nand's conduction window. It happens in any period in which the filter's output crosses a
+threshold, so it also reaches the power row; the schematic met powerup only because no such period
+fell late in the run. Fix: each switch node drives an inverter with a 0.42/8 header, which turns on
+a keeper once the node passes about 0.5 V, so the node snaps to vdd. A first keeper of 0.42/8
+(about 2 uA at ff_hot) held swr at 1.6 V against XSR, whose gate (the decision node) only reaches
+about 0.7 V: cmp_dc at ff_hot never tripped on its slow positive ramp. Two 0.42/20 in series (0.2
+to 0.3 uA) trip at every corner: 8.57 / 8.45 / 8.70 nA and -8.33 / -8.31 / -8.37 nA at tt /
+ss_cold / ff_hot, four edges each, step delay 13.5 / 16.7 / 15.6 us (signoff sim cmp_dc on the
+crossings configuration); before the change 8.44 to 8.69 and -8.29 to -8.37 nA.
+
+## The twin with its own mismatch draw
+Seen: ir10k and scale put the pulse IP and its pulse-free twin in one deck, so under a mismatch run
+each drew its own offsets, and the twin could not take out the pulse IP's own offsets and drift as
+R1 means it to. Fix: the twin is the same circuit run again with the pulse off (alterparam and
+reset keep a run's mismatch draw: a scratch deck of two nfets read the same currents before and
+after, on three seeds), first, and the pulse run's vectors are interpolated onto its time points.
+
+## scale without its twins
+Seen: R8 expected the peak time to move less than 0.2% without the twins. Recomputed from the
+signoff sim scale runs of 1fd25a0 with the twin columns left out: peak_ratio 5.1105 against
+4.9815 at 27 C (2.6%), 4.9125 against 4.9143 at 70 C. The twins stay.
+
+## The extracted cores, second attempt
+Trapezoidal with xmu 0.49 (a trace of backward Euler) removes the point-to-point ringing: the taps
+bench on the extracted cores at ff_hot read 0.317% worst (0.45: 0.309%) against 69% with the pure
+rule, and loop4 at tt (schematic) read 0.99871 a period (0.45: 0.99894) against 0.99863 with the
+pure rule (signoff sim of the scratch decks, 2026-12-22). But ir10k at tt on the extracted cores then
+lost a slot in the first period after reset, in the deck with the twin beside the IP and in the
+deck that reruns it (signoff sim of 3f1fe2a and of a scratch copy of 1fd25a0 with xmu): at the edge
+into slot 4 flop b took the value its D reached 4.3 ns after the clock, while p2, which drives the
+extracted switch gates straight from its flop, was still rising (1 V at 2 ns), and the logic's
+nodes rang point to point by 3 to 10 mV. Extra source breakpoints at 0.3, 1, 3 and 10 ns after each
+clock edge did not help (slot still lost; without xmu two slots). The cost rose too: the twin run
+alone took 28 CPU-minutes at tt against 19 on the schematic cores. bielet.toml keeps the schematic
+cores and the decks the pure trapezoidal rule; extracted_ip stays pending.
