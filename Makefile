@@ -22,12 +22,14 @@ abc:
 	tclsh design/abc.tcl
 
 # IR error over 8 fixed mismatch seeds of the whole IP at tt; not part of CI
+# (IR_JOBS runs at once, one ngspice thread each)
 MISMATCH_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k
+IR_JOBS ?= 8
 ir-mismatch:
-	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt --samples 8
+	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt --samples 8 -j $(IR_JOBS)
 	tclsh meas/mismatch.tcl -dir $(MISMATCH_RUN) -figure err_pct -samples 8 \
 		-title "IR error over mismatch" \
-		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8, pulse run and its twin on the same draw) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 		-out doc/mismatch.md
 
 # each block's shortest bench at the crossings of the ranges; not part of CI

@@ -1,4 +1,5 @@
-# Collects one figure from every sample folder of a signoff sim run (DIR/CORNER_sample_N/run.log)
+# Collects one figure from every sample folder of a signoff sim run (DIR/CORNER_sample_N/run.log,
+# and post.log where the bench has a post)
 # and writes a markdown table of the draws with their mean, sigma and range.
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
@@ -19,9 +20,16 @@ proc mismatch::collect {dir corner figure samples} {
         set channel [open $log r]
         set text [read $channel]
         close $channel
+        # a bench's post prints its figures into post.log beside run.log
+        set post [file join $dir ${corner}_sample_$i post.log]
+        if {[file exists $post]} {
+            set channel [open $post r]
+            append text \n [read $channel]
+            close $channel
+        }
         set found [regexp -all -inline -line "^$figure = (\\S+)\\s*\$" $text]
         if {[llength $found] != 2} {
-            error "sample $i: expected one line '$figure = number' in $log, found [expr {[llength $found] / 2}]"
+            error "sample $i: expected one line '$figure = number' in $log or its post.log, found [expr {[llength $found] / 2}]"
         }
         set value [lindex $found 1]
         if {![meas::IsNumber $value]} {

@@ -53,4 +53,26 @@ test mismatch-table {the table names the run and every draw} -body {
         [regexp {Run: make ir-mismatch, 2026-12-22} $text]
 } -result {1 1 1}
 
+# a post's figures: post.log beside run.log
+proc post_folder {name runs posts} {
+    set dir [run_folder $name $runs]
+    set i 0
+    foreach text $posts {
+        set channel [open [file join $dir tt_sample_[incr i] post.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $dir
+}
+
+test mismatch-post {a figure printed by the bench's post is read from post.log} -body {
+    mismatch::collect [post_folder post [list "x = 1\n" "x = 1\n"] [list "err_pct = 3\n" "err_pct = 5\n"]] \
+        tt err_pct 2
+} -result {3 5}
+
+test mismatch-post-and-run {the figure in both run.log and post.log is twice, and fails} -body {
+    mismatch::collect [post_folder both [list "err_pct = 3\n" "err_pct = 4\n"] [list "err_pct = 3\n" "y = 1\n"]] \
+        tt err_pct 2
+} -returnCodes error -match glob -result {sample 1: expected one line*found 2}
+
 cleanupTests
