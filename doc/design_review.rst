@@ -23,10 +23,12 @@ First review (R1 to R9)
        I_u drifts through the slowest mode (27 samples a decade), so a baseline taken before the
        pulse leaves about 50% NRMS; after reset or enable the same drift raises a false wake.
      - serious
-     - The pulse-free twin of the same run is subtracted sample by sample; reset and en low
-       close a clear switch across every hold pair. The 128-period wake mask is not built yet.
-     - ir10k (twin subtraction); tcltest ``ir-drift-twin``; the mask's bench is pending
-       (``bielet:ctrl_mask``).
+     - The pulse-free twin of the same run is subtracted sample by sample: the same circuit run
+       again with the pulse off, so under mismatch it carries the pulse run's own draw; reset and
+       en low close a clear switch across every hold pair. The 128-period wake mask is not built
+       yet.
+     - ir10k (twin subtraction); tcltest ``ir-drift-twin``; ``make ir-mismatch``
+       (doc/mismatch.md); the mask's bench is pending (``ctrl_mask``).
    * - R2
      - Any die at tt: each loop gain rests on four independent bank outputs, so the loop sigma
        is 2 to 3.4% against a 0.1% budget.
@@ -66,7 +68,9 @@ First review (R1 to R9)
    * - R8
      - The CPU table left out the gain draws, the drawn core and the layout fault.
      - minor
-     - Twin subtraction instead of a long idle; table redone.
+     - Twin subtraction instead of a long idle; table redone. scale keeps its twins: without
+       them peak_ratio moved 2.6% at 27 C (0.04% at 70 C), recomputed from the scale runs of
+       1fd25a0 (doc/failures.md).
      - CI's wall time, recorded in each closing note.
    * - R9
      - A 100 MOhm Norton source divides the input against the in-cell's 1.8 to 5 MOhm.
@@ -243,5 +247,16 @@ Found in this revision
      - serious
      - scale's 2 kHz run steps at most 2 us; taps runs Gear-2 (nothing is held there). Gear-2
        is no general fix: at 2 us steps it reads loop4's gain 0.17% high (0.2 us steps agree
-       with the trapezoidal rule at 2 us).
-     - ``peak_ratio`` (scale), ``tap_gains`` (taps); doc/failures.md.
+       with the trapezoidal rule at 2 us). xmu 0.49 removes the ringing on the extracted taps
+       (0.32% worst at ff_hot), but ir10k on the extracted cores then lost a slot after reset
+       (flop b took its D 4.3 ns after the edge while p2 rose on the extracted load); not yet
+       fixed.
+     - ``peak_ratio`` (scale), ``tap_gains`` (taps); ``extracted_ip`` pending; doc/failures.md.
+   * - F5
+     - powerup on the extracted cores: single periods drew 2 to 15% more supply charge, in the
+       wake comparator, whose switch nodes came back up on ith/8 through the output nand's
+       conduction window (2 to 20 uA pulses).
+     - serious
+     - Keepers on the switch nodes (a header-limited inverter and two 0.42/20 in series), so each
+       node snaps to vdd once past about 0.5 V.
+     - ``powerup`` (every corner), cmp_dc in make crossings; doc/failures.md.

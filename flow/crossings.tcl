@@ -47,8 +47,8 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set lines [list "# Corner crossings" "" \
     "Each block's shortest bench, run once at the crossings of the supply, temperature, process and" \
-    "passive ranges that the three signoff corners leave out (cells as signoff/bielet.toml takes" \
-    "them: the five ladder cores extracted, the rest schematic; tail currents from the bank). Run: \`make crossings\` on $commit, $date; every run is one ngspice thread." ""]
+    "passive ranges that the three signoff corners leave out (schematic, tail currents from the" \
+    "bank). Run: \`make crossings\` on $commit, $date; every run is one ngspice thread." ""]
 lappend lines "| crossing | process | vdd | temp | passives | why |" "|---|---|---|---|---|---|"
 foreach {name process vdd temp passives reason} $crossings {
     lappend lines "| $name | $process | $vdd | $temp | $passives | $reason |"
