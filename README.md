@@ -27,26 +27,25 @@ Schematic figures, before trim at mid-scale code 4, bias from the bank and logic
 netlist in every full-IP bench. The five integrator cores are drawn (layout/sgc_core.tcl, below) and
 pass DRC, LVS and core_pedestal extracted in `signoff run signoff/core.toml`, but the full-IP and
 block benches of bielet.toml still simulate their schematics (`extracted_ip` in signoff/pending:
-the trapezoidal rule rings on the extraction's stiff nodes; doc/failures.md). Unless a cell says
-otherwise, every figure is from one run: `signoff run signoff/bielet.toml` on 694e614, started at
-14:10 UTC on 2026-12-22 in the work tree, in which ir10k took 38 minutes of one thread a corner for
-the IP and its twin. Taps are from `signoff sim signoff/bielet.toml taps` with Gear-2 (this
-commit's deck, 16:05 UTC); peak_ratio is from `signoff sim signoff/bielet.toml scale` with
-the 2 kHz run at 2 us steps (this commit's deck, 15:57 UTC). Rows marked unmet stand in
-`signoff/pending` with their reasons.
+on the extractions the logic lost a slot after reset; doc/failures.md). Every figure in the table
+is from one run: `signoff run signoff/bielet.toml` on 97765a7, started at 20:19 UTC on 2026-12-22
+(SIGNOFF OPEN, only rows of signoff/pending open); the full-IP decks run the twin as a second
+transient of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending`
+with their reasons. The crossings of the ranges are in doc/crossings.md (`make crossings` on
+48164f7: every block meets its rows), and IR error over eight mismatch draws in doc/mismatch.md.
 
 ![impulse response at tt](doc/ir10k_tt.png)
 
-The plot is ir10k at tt from an earlier run (344bc8c, IR error 14.5% then) against
-C (I+A)^(k-1) B; it has not been remade from this revision.
+The plot is ir10k at tt from the same run (IR error 1.44%) against C (I+A)^(k-1) B, made from
+that run's ir10k.txt by meas/plot_ir.tcl and doc/ir_plot.gp (the steps of `make`).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 1.44 | 6.88 | 1.71 |
-| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.62 | 3.28 |
+| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.62 | 3.30 |
 | comparator high around the peak, read instants of 5 | at least 1 | 5 | 4 | 4 |
 | comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 |
-| idle twin: largest, DC, fs/2, I_u (own rows) | 0.1, 0.05, 0.05 | 0.123 (unmet), 0.010, 0.013 | 0.092, 0.003, 0.003 | 0.110 (unmet), 0.004, 0.004 |
+| idle twin: largest, DC, fs/2, I_u (own rows) | 0.1, 0.05, 0.05 | 0.123 (unmet), 0.010, 0.013 | 0.092, 0.003, 0.003 | 0.109 (unmet), 0.004, 0.004 |
 | peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.982 at 27 C, 4.914 at 70 C | | |
 | pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.032, 0.026, 0.017 | 0.142, 0.257, 0.290 | 0.032, 0.041, 0.018 |
 | droop over 250 us at 2 kHz, 70 C, % | 2 | 0.28 | 0.19 | 0.44 |
@@ -57,9 +56,9 @@ C (I+A)^(k-1) B; it has not been remade from this revision.
 | summing-node error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.002 | 0.003 | 0.002 |
 | loop phase margin, S1 open and closed, deg | 60 | 78.7, 71.6 | 78.6, 72.1 | 79.8, 71.6 |
 | vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.005, 0.009 | 0.091, 0.008 | 0.002, 0.017 |
-| power-up settling, us | 1000 | 300 | 500 | 600 |
+| power-up settling, us | 1000 | 300 | 100 | 200 |
 | logic slot, exchange, start, wake, enable errors | 0 | 0 | 0 | 0 |
-| drawn cores (extracted; `signoff run signoff/core.toml`, SIGNOFF PASS, this commit's tree, 16:14 UTC): DRC errors, LVS, core_pedestal % | 0, match, 1 | 0, 5 of 5 match, 0.030 to 0.405 over the corners (0.405 at ss_cold) | | |
+| drawn cores (extracted; `signoff run signoff/core.toml` on 1fd25a0's tree, 16:14 UTC, SIGNOFF PASS; cores, layout and core.toml unchanged since): DRC errors, LVS, core_pedestal % | 0, match, 1 | 0, 5 of 5 match, 0.030 to 0.405 over the corners (0.405 at ss_cold) | | |
 
 Only the last line of `signoff run` decides: **only SIGNOFF PASS is signed off**. Every row not
 met, and every part not built yet, is listed in `signoff/pending` with its reason; CI prints that
@@ -143,7 +142,7 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch`, each role two transconductors in parallel |
 | ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
 | bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm (moderate-inversion replica, ~0.45 V) and vcn replicas, start-up |
-| wake comparator | ip/wake_cmp.spice | summing-node input, two-sided threshold of 0.2 I_u, current-starved decision |
+| wake comparator | ip/wake_cmp.spice | summing-node input, two-sided threshold of 0.2 I_u, current-starved decision, keepers that snap its switch nodes to vdd (no through-current in the output gate) |
 | control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, exchange and chop bits, clear, sticky wake |
 | top | ip/bielet.spice | ladder, bank, comparator and the control logic as kit standard cells |
 
