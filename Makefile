@@ -25,9 +25,12 @@ abc:
 # (IR_JOBS runs at once, one ngspice thread each)
 MISMATCH_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k
 IR_JOBS ?= 8
+# signoff sim exits 1 on a row missed by a draw as well as on a failed run: the record keeps
+# the misses, and meas/mismatch.tcl fails on any draw without its figures
 ir-mismatch:
-	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt --samples 8 -j $(IR_JOBS)
-	tclsh meas/mismatch.tcl -dir $(MISMATCH_RUN) -figure err_pct -samples 8 \
+	-$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt --samples 8 -j $(IR_JOBS)
+	tclsh meas/mismatch.tcl -dir $(MISMATCH_RUN) -samples 8 \
+		-figure err_pct,cmp_peak,cmp_twin_high,idle_peak,idle_dc,power_uw \
 		-title "IR error over mismatch" \
 		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8, pulse run and its twin on the same draw) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 		-out doc/mismatch.md

@@ -49,13 +49,27 @@ proc mismatch::statistics {values} {
         least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
 }
 
-proc mismatch::table {values figure run} {
-    set s [statistics $values]
-    set lines [list "| sample | $figure |" "|---|---|"]
-    set i 0
-    foreach v $values { lappend lines [format "| %d | %.4g |" [incr i] $v] }
-    lappend lines "" [format "Mean %.4g, sigma %.4g (n - 1), least %.4g, greatest %.4g over %d draws." \
-        [dict get $s mean] [dict get $s sigma] [dict get $s least] [dict get $s greatest] $i]
+# columns: a dict figure -> list of values by sample, every list of the same length
+proc mismatch::table {columns run} {
+    set figures [dict keys $columns]
+    set n [llength [dict get $columns [lindex $figures 0]]]
+    dict for {figure values} $columns {
+        if {[llength $values] != $n} {
+            error "table: $figure has [llength $values] draws, [lindex $figures 0] has $n"
+        }
+    }
+    set lines [list "| sample | [join $figures { | }] |" "|---[string repeat {|---} [llength $figures]]|"]
+    for {set i 0} {$i < $n} {incr i} {
+        set row [list [expr {$i + 1}]]
+        foreach figure $figures { lappend row [format %.4g [lindex [dict get $columns $figure] $i]] }
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines ""
+    foreach figure $figures {
+        set s [statistics [dict get $columns $figure]]
+        lappend lines [format "%s: mean %.4g, sigma %.4g (n - 1), least %.4g, greatest %.4g over %d draws." \
+            $figure [dict get $s mean] [dict get $s sigma] [dict get $s least] [dict get $s greatest] $n]
+    }
     lappend lines "" "Run: $run"
     join $lines \n
 }
@@ -64,11 +78,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     meas::main mismatch {
         set o [meas::options $argv {{dir text} {corner text tt} {figure text} {samples number}
             {title text} {run text} {out text}}]
-        set values [mismatch::collect [dict get $o dir] [dict get $o corner] [dict get $o figure] \
-            [dict get $o samples]]
+        # -figure: one name or several, with commas between them
+        set columns [dict create]
+        foreach figure [split [dict get $o figure] ,] {
+            dict set columns $figure [mismatch::collect [dict get $o dir] [dict get $o corner] \
+                $figure [dict get $o samples]]
+        }
         set channel [open [dict get $o out] w]
         puts $channel "# [dict get $o title]\n"
-        puts $channel [mismatch::table $values [dict get $o figure] [dict get $o run]]
+        puts $channel [mismatch::table $columns [dict get $o run]]
         close $channel
         format ""
     }

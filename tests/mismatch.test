@@ -48,10 +48,20 @@ test mismatch-garbled {a figure that is not a number fails} -body {
 } -returnCodes error -match glob -result {sample 2: *not a number}
 
 test mismatch-table {the table names the run and every draw} -body {
-    set text [mismatch::table {2 4 6} err_pct "make ir-mismatch, 2026-12-22"]
-    list [regexp {\| 3 \| 6 \|} $text] [regexp {Mean 4, sigma 2 } $text] \
+    set text [mismatch::table [dict create err_pct {2 4 6}] "make ir-mismatch, 2026-12-22"]
+    list [regexp {\| 3 \| 6 \|} $text] [regexp {err_pct: mean 4, sigma 2 } $text] \
         [regexp {Run: make ir-mismatch, 2026-12-22} $text]
 } -result {1 1 1}
+
+test mismatch-table-two {two figures: one column each, each with its own statistics} -body {
+    set text [mismatch::table [dict create err_pct {2 4 6} cmp {1 0 5}] "run"]
+    list [regexp {\| sample \| err_pct \| cmp \|} $text] [regexp {\| 2 \| 4 \| 0 \|} $text] \
+        [regexp {cmp: mean 2, sigma 2.646 \(n - 1\), least 0, greatest 5} $text]
+} -result {1 1 1}
+
+test mismatch-table-uneven {figures with different numbers of draws fail} -body {
+    mismatch::table [dict create err_pct {2 4 6} cmp {1 0}] "run"
+} -returnCodes error -match glob -result {table: cmp has 2 draws*}
 
 # a post's figures: post.log beside run.log
 proc post_folder {name runs posts} {

@@ -32,7 +32,8 @@ is from one run: `signoff run signoff/bielet.toml` on 97765a7, started at 20:19 
 (SIGNOFF OPEN, only rows of signoff/pending open); the full-IP decks run the twin as a second
 transient of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending`
 with their reasons. The crossings of the ranges are in doc/crossings.md (`make crossings` on
-48164f7: every block meets its rows), and IR error over eight mismatch draws in doc/mismatch.md.
+48164f7: every block meets its rows), and IR error over eight mismatch draws in doc/mismatch.md
+(5.1 to 12.2% at tt, unmet: `ir_mismatch` in signoff/pending).
 
 ![impulse response at tt](doc/ir10k_tt.png)
 

@@ -320,3 +320,11 @@ nodes rang point to point by 3 to 10 mV. Extra source breakpoints at 0.3, 1, 3 a
 clock edge did not help (slot still lost; without xmu two slots). The cost rose too: the twin run
 alone took 28 CPU-minutes at tt against 19 on the schematic cores. bielet.toml keeps the schematic
 cores and the decks the pure trapezoidal rule; extracted_ip stays pending.
+
+## IR error over mismatch
+Seen: make ir-mismatch (doc/mismatch.md, 8 draws at tt, the twin on the same draw) gave 5.1 to 12.2%
+IR error against 1.44% without mismatch, no wake around the peak in two draws, and the idle twin's
+comparator high at 7 to 19 read instants in three (idle_peak up to 0.59 I_u). Cause: not yet
+split between the cells' gain error (gain bench: 1.00% sigma), their held offsets and the taps'
+ratios; section 5 expected about 3.5% in all. Fix: none yet; the model's yield run (issue 7)
+takes the split, and the row stands in signoff/pending (ir_mismatch).
