@@ -1,7 +1,8 @@
 Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
-* one run a clock; rst_n rises at trst, once the bank has settled; the pulse is in period k0 and
-* the response is read to period k0 + 31, so the first lobe (peak at k = 11) lies well inside
-* the first half of the samples; the instants go to timing.txt, prefixed by the clock.
+* two transients a clock (the twin, then the pulse run); rst_n rises at trst, once the bank has
+* settled; the pulse is in period k0 and the response is read to period k0 + 31, so the first
+* lobe (peak at k = 11) lies well inside the first half of the samples; the instants go to
+* timing.txt, prefixed by the clock.
 * Each clock's twin is the same circuit run first with the pulse off (alterparam and reset keep
 * the run's mismatch draw); the pulse run's vectors are interpolated onto the twin's time points.
 .include ip/sgc_ladder.spice
