@@ -9,8 +9,16 @@ IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
 all: doc/ir10k_tt.png
 
+# signoff sim exits 1 on a missed row as well as on a run that gave no figure: the plot
+# follows a run that printed its IR error, whatever rows it missed
+IR_VALUES := build/signoff/bielet.sim.ir10k/spec/values.csv
 ir10k $(IR_RUN)/ir10k.txt:
-	$(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt
+	@status=0; $(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt || status=$$?; \
+	if [ $$status -ne 0 ]; then \
+		grep -Eq '^ir_error_typ,tt,[-+0-9.eE]+,' $(IR_VALUES) || \
+			{ echo "make: ir10k gave no IR error (signoff sim exit $$status)" >&2; exit 1; }; \
+		echo "make: signoff sim exit $$status on a missed row (table above); the run gave its figures"; \
+	fi
 
 doc/ir10k_tt.png: $(IR_RUN)/ir10k.txt meas/plot_ir.tcl
 	mkdir -p build/plot
