@@ -30,14 +30,30 @@ rclr wake_clr_source wake_clr 10k
 xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb ch_in ch_out wake vdd vss
 + bielet_ctrl
 
-* next stage: switch gates of five cores and the gain cells, estimate;
-* ex: exchange switches of five cores
-cp1 p1 0 50f
-cp1b p1b 0 50f
-cp2 p2 0 50f
-cp2b p2b 0 50f
-cclr clr 0 50f
-cclrb clrb 0 50f
+* next stage: the switch gates that each line drives in the ladder, the kit devices at their
+* sizes with channels at vcm (a quarter of the supply), and the wire estimate of ip/bielet.spice (60 fF a line).
+* p1, p2: S1 and S2 of five cells; ex1, ex2: six exchange nfets of five cells; clr: five cells;
+* ch_in, ch_out: a gain cell's local inverter and four chopper gates
+esw sw 0 vdd 0 0.25
+xlp1 sw p1 sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp1b sw p1b sw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp2 sw p2 sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlp2b sw p2b sw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlex1 sw ex1 sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=30 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlex1b sw ex1b sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=30 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlex2 sw ex2 sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=30 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlex2b sw ex2b sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=30 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlclr sw clr sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlchin sw ch_in sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlchinp sw ch_in sw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlchout sw ch_out sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlchoutp sw ch_out sw vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cp1 p1 0 60f
+cp1b p1b 0 60f
+cp2 p2 0 60f
+cp2b p2b 0 60f
+cclr clr 0 60f
+cclrb clrb 0 60f
 cex1 ex1 0 60f
 cex1b ex1b 0 60f
 cex2 ex2 0 60f

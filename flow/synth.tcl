@@ -26,6 +26,9 @@ clkbufmap -buf sky130_fd_sc_hd__clkbuf_1 X:A
 opt
 abc -liberty $lib {*}$avoid
 opt_clean
+# each output line from a buffer of its own: the switch gates and wires of five cores hang
+# on these lines, and a flop output that also feeds the next-state logic must not carry them
+iopadmap -outpad sky130_fd_sc_hd__buf_4 A:X -bits
 check -assert -noinit
 tee -o $out/stat.txt stat -liberty $lib
 write_verilog -noattr -noexpr -nohex -nodec $out/bielet_ctrl.v
