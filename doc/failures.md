@@ -328,3 +328,10 @@ comparator high at 7 to 19 read instants in three (idle_peak up to 0.59 I_u). Ca
 split between the cells' gain error (gain bench: 1.00% sigma), their held offsets and the taps'
 ratios; section 5 expected about 3.5% in all. Fix: none yet; the model's yield run (issue 7)
 takes the split, and the row stands in signoff/pending (ir_mismatch).
+
+## Switch lines at 0.77 ns in the stock flow
+Seen: the first run of flow/ctrl_flow (scratch, 2026-12-23) ended with all twelve switch lines
+at 0.77 ns against their 0.75 ns limit at the slow corner (6_finish.rpt). Cause: the flow's
+port buffers were buf_2 on 0.1 pF, and repair_design found the twelve violations at placement
+and after global routing but resized nothing, with footprint matching on and off. Fix: the port
+buffers are buf_4 (BUFFER_PORTS_ARGS); max slew slack 0.31 ns in the run of 29bb75e.
