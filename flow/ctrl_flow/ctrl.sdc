@@ -22,8 +22,8 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # asynchronous to clk: rst_n, en and wake_clr clear flops, cmp comes from the analog
-# comparator (the synchroniser takes it). No clocked budget, no hold; 10 ns bounds
-# the port to every flop, so a release lands on all of them in the same slot
+# comparator. No clocked budget, no hold; 10 ns bounds the port to every flop, so a
+# release lands on all of them in the same slot
 set async_ins [get_ports {rst_n en cmp wake_clr}]
 set_max_delay -ignore_clock_latency -from $async_ins 10
 set_false_path -hold -from $async_ins
