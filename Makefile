@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
-.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings
+.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings ctrl-flow
 
 all: doc/ir10k_tt.png
 
@@ -46,6 +46,10 @@ ir-mismatch:
 # each block's shortest bench at the crossings of the ranges; not part of CI
 crossings:
 	tclsh flow/crossings.tcl
+
+# the control logic through the stock OpenROAD flow into build/ctrl_flow; prints its figures
+ctrl-flow:
+	tclsh flow/ctrl_flow.tcl
 
 test: tcltest ctrl-check signoff
 
