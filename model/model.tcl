@@ -1,0 +1,293 @@
+# The real-number model's parameters from block-bench logs, its Icarus runs, and its figures.
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. meas meas.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas taps.tcl]
+
+namespace eval model {
+    variable here [file dirname [file normalize [info script]]]
+    # the droop bench holds for 250 us (benches/droop.sp, reads at 1439.5 and 1689.5 us)
+    variable droop_hold 250e-6
+    # loop4 runs at a 10 kHz clock
+    variable loop4_period 100e-6
+    variable unit_na 40.0
+    # ir10k's pulse, 0.4 I_u
+    variable pulse_na 16.0
+}
+
+# every "name = value" line of a log (ngspice's meas and echo lines) as name -> values in order
+proc model::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+# the values printed under name, exactly count of them, every one a finite number
+proc model::figure {figures name {count 1}} {
+    if {![dict exists $figures $name]} {
+        error "no figure '$name'"
+    }
+    set values [dict get $figures $name]
+    if {[llength $values] != $count} {
+        error "figure '$name' printed [llength $values] times, expected $count"
+    }
+    foreach value $values {
+        if {![meas::IsNumber $value]} {
+            error "figure '$name' = '$value' is not a number"
+        }
+    }
+    if {$count == 1} { return [lindex $values 0] }
+    return $values
+}
+
+proc model::read_file {path} {
+    if {![file readable $path]} {
+        error "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Pedestal bench: held value before S1 opens (level, cell-bias units) against its change when
+# S1 opens. Its pct lines are magnitudes in the order m, z, p; the sign is that of the held
+# current's change, the negative of the fb tap current's. Returns {level slope}, the
+# least-squares line through the three points.
+proc model::pedestal {figures} {
+    set pcts [figure $figures pct 3]
+    set points {}
+    foreach side {m z p} pct $pcts {
+        set level [figure $figures level_$side]
+        set change [expr {[figure $figures i${side}_post] - [figure $figures i${side}_pre]}]
+        set sign [expr {$change > 0 ? -1.0 : ($change < 0 ? 1.0 : 0.0)}]
+        lappend points [list $level [expr {$sign * $pct / 100.0}]]
+    }
+    set mean_level 0.0
+    set mean_shift 0.0
+    foreach point $points {
+        lassign $point level shift
+        set mean_level [expr {$mean_level + $level / 3.0}]
+        set mean_shift [expr {$mean_shift + $shift / 3.0}]
+    }
+    set covariance 0.0
+    set variance 0.0
+    foreach point $points {
+        lassign $point level shift
+        set covariance [expr {$covariance + ($level - $mean_level) * ($shift - $mean_shift)}]
+        set variance [expr {$variance + ($level - $mean_level) ** 2}]
+    }
+    if {!($variance > 1e-6)} {
+        error "pedestal: the three held levels do not differ"
+    }
+    set slope [expr {$covariance / $variance}]
+    return [list [expr {$mean_shift - $slope * $mean_level}] $slope]
+}
+
+# equivalent input current of the pedestal bench's zero-input core, nA: what its 1 GOhm source
+# draws at vcm, as the sensor's does at the in-cell's input
+proc model::input_offset {figures} {
+    expr {-1e9 * [figure $figures iz_pre]}
+}
+
+# droop bench: relative change of the held current per second of hold
+proc model::droop {figures} {
+    variable droop_hold
+    set start [figure $figures i_start]
+    set end [figure $figures i_end]
+    if {$start == 0} {
+        error "droop: the held current is zero"
+    }
+    expr {($end - $start) / $start / $droop_hold}
+}
+
+# gain bench (one period, roles fixed) over loop4 (four periods, roles exchanged): what the
+# exchange cancels, split evenly between mem1 and mem2
+proc model::cell_error {ratio loop_gain} {
+    meas::CheckPositive ratio $ratio loop_gain $loop_gain
+    expr {sqrt($ratio / $loop_gain) - 1.0}
+}
+
+# taps bench ratios (TAPCORE ratio lines) against their counts: signed relative errors
+proc model::tap_errors {ratios counts} {
+    set expected [taps::expected $counts]
+    dict for {name value} $ratios {
+        if {![dict exists $expected $name]} { error "unknown tap '$name'" }
+    }
+    set result [dict create]
+    dict for {name want} $expected {
+        if {![dict exists $ratios $name]} { error "tap '$name' not measured" }
+        dict set result $name [expr {[dict get $ratios $name] / $want - 1.0}]
+    }
+    return $result
+}
+
+# loop4's gain over a period with the pedestal slope and droop of both cells taken out, since
+# the model applies those at each hold
+proc model::loop_rest {loop slope droop} {
+    variable loop4_period
+    meas::CheckPositive loop $loop
+    expr {$loop / ((1.0 + $slope) * (1.0 + $droop * $loop4_period / 2.0)) ** 2}
+}
+
+# parameter block for the model, as a dict "name index" -> value
+proc model::parameters {pedestal droop gain loop4 taps counts} {
+    lassign [pedestal $pedestal] level slope
+    set rate [droop $droop]
+    set loop4_gain [figure $loop4 gain]
+    set error [cell_error [figure $gain ratio] $loop4_gain]
+    set loop [loop_rest $loop4_gain $slope $rate]
+    set result [dict create]
+    for {set i 1} {$i <= 5} {incr i} {
+        dict set result "loop_gain $i" $loop
+        dict set result "mem1_error $i" $error
+        dict set result "mem2_error $i" $error
+    }
+    dict for {name value} [tap_errors $taps $counts] {
+        regexp {^([a-z]+)([0-9])$} $name -> kind index
+        dict set result "${kind}_error $index" $value
+    }
+    dict set result "pedestal_level 0" $level
+    dict set result "pedestal_slope 0" $slope
+    dict set result "droop 0" $rate
+    dict set result "input_offset 0" [input_offset $pedestal]
+    return $result
+}
+
+proc model::block_text {parameters} {
+    set lines {}
+    dict for {key value} $parameters {
+        lappend lines [format "%s %.9g" $key $value]
+    }
+    lappend lines end
+    return [join $lines \n]\n
+}
+
+proc model::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Icarus: compile the sample-level driver at one pulse phase, then run it over a parameter file
+proc model::compile {dir phase samples {period 100e-6}} {
+    variable here
+    variable pulse_na
+    if {[auto_execok iverilog] eq {}} {
+        error "iverilog is not on the PATH"
+    }
+    set vvp [file join $dir ir_phase$phase.vvp]
+    exec iverilog -g2012 -I $here -o $vvp \
+        -Pbielet_ir_tb.PHASE=$phase -Pbielet_ir_tb.SAMPLES=$samples \
+        -Pbielet_ir_tb.PERIOD_S=$period -Pbielet_ir_tb.PULSE_NA=$pulse_na \
+        [file join $here ir_tb.sv] [file join $here bielet_model.sv] 2>@1
+    return $vvp
+}
+
+proc model::simulate {vvp params} {
+    if {[auto_execok vvp] eq {}} {
+        error "vvp is not on the PATH"
+    }
+    exec vvp -n $vvp +params=$params 2>@1
+}
+
+# Icarus output -> list of {twin pulse} pairs by draw, each a list of samples in nA
+proc model::responses {text samples} {
+    set result {}
+    set expected twin
+    set draw 1
+    foreach line [split $text \n] {
+        if {![regexp {^(twin|pulse) } $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields label number
+        if {$label ne $expected || $number != $draw} {
+            error "model output: '$label $number' where '$expected $draw' was due"
+        }
+        set values [lrange $fields 2 end]
+        if {[llength $values] != $samples} {
+            error "model output: $label $draw has [llength $values] samples, expected $samples"
+        }
+        foreach value $values {
+            if {![meas::IsNumber $value]} {
+                error "model output: $label $draw: '$value' is not a number"
+            }
+        }
+        if {$label eq "twin"} {
+            set twin $values
+            set expected pulse
+        } else {
+            lappend result [list $twin $values]
+            set expected twin
+            incr draw
+        }
+    }
+    if {$expected ne "twin"} {
+        error "model output: draw $draw has a twin and no pulse run"
+    }
+    if {$result eq {}} {
+        error "model output: no response"
+    }
+    return $result
+}
+
+# (pulse - twin) / u, sample by sample
+proc model::impulse {pair u} {
+    lassign $pair twin pulse
+    lmap a $pulse b $twin {expr {($a - $b) / $u}}
+}
+
+# largest sample and its k (1-based)
+proc model::peak {values} {
+    if {$values eq {}} { error "peak: no samples" }
+    set best 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] > [lindex $values $best]} { set best $i }
+    }
+    list [lindex $values $best] [expr {$best + 1}]
+}
+
+proc model::peak_error_pct {model transistors} {
+    set reference [lindex [peak $transistors] 0]
+    if {!($reference > 0)} {
+        error "peak_error: the transistors' response has no positive peak"
+    }
+    expr {100.0 * abs([lindex [peak $model] 0] / $reference - 1.0)}
+}
+
+# NRMS against h over the samples given, % (no fitted gain or delay)
+proc model::ir_error {values} {
+    set h [abc::impulse [llength $values]]
+    set e2 0.0
+    set h2 0.0
+    foreach v $values hk $h {
+        set e2 [expr {$e2 + ($v - $hk) ** 2}]
+        set h2 [expr {$h2 + $hk ** 2}]
+    }
+    expr {100.0 * sqrt($e2 / $h2)}
+}
+
+# the idle twin in I_u as meas::idle reads it: largest magnitude, DC and fs/2 parts
+proc model::idle {twin {first 41}} {
+    variable unit_na
+    set n [llength $twin]
+    set times {}
+    for {set k 1} {$k <= $n} {incr k} { lappend times [expr {double($k)}] }
+    meas::idle [dict create time $times y $twin] y 1.0 1.0 $unit_na $n $first
+}
+
+# transistors: samples k = 1..n of a wrdata file with its twin, over u
+proc model::transistor_response {path timing n ycol twincol} {
+    set data [meas::read_wrdata $path]
+    set t [meas::read_timing $timing]
+    foreach name {t1 period u} {
+        if {![dict exists $t $name]} { error "timing file '$timing' has no '$name'" }
+    }
+    set u [dict get $t u]
+    lmap v [meas::Samples $data $ycol [dict get $t t1] [dict get $t period] $n $twincol] {
+        expr {$v / $u}
+    }
+}
