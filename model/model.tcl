@@ -279,15 +279,96 @@ proc model::idle {twin {first 41}} {
     meas::idle [dict create time $times y $twin] y 1.0 1.0 $unit_na $n $first
 }
 
-# transistors: samples k = 1..n of a wrdata file with its twin, over u
-proc model::transistor_response {path timing n ycol twincol} {
+# transistors: samples k = 1..n of a wrdata file with its twin, over u; every read instant
+# must end slot 3 (phasecol)
+proc model::transistor_response {path timing n ycol twincol phasecol vdd} {
     set data [meas::read_wrdata $path]
     set t [meas::read_timing $timing]
     foreach name {t1 period u} {
         if {![dict exists $t $name]} { error "timing file '$timing' has no '$name'" }
     }
     set u [dict get $t u]
+    meas::check_read_slot $data $phasecol [dict get $t t1] [dict get $t period] $n $vdd
     lmap v [meas::Samples $data $ycol [dict get $t t1] [dict get $t period] $n $twincol] {
         expr {$v / $u}
     }
+}
+
+# A bench deck as signoff builds one: its title, then the run's header and netlist, then the
+# deck, its includes made absolute. The netlist's cells come first, so the deck's own copies of
+# them are ignored (ngspice keeps the first definition of a subcircuit).
+proc model::deck {bench header netlist root} {
+    set lines [split [read_file $bench] \n]
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            set path [string trim $path {"'}]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $root $path]
+            }
+            if {![file readable $path]} {
+                error "$bench: cannot read its include '$path'"
+            }
+            set line ".include $path"
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# runs a deck in its own folder; fails on ngspice's exit code or an error line in its log
+proc model::ngspice {dir text} {
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not on the PATH"
+    }
+    file mkdir $dir
+    write [file join $dir run.sp] $text\n
+    set here [pwd]
+    cd $dir
+    try {
+        set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set log [read_file [file join $dir run.log]]
+    if {$failed} {
+        error "ngspice failed in $dir: $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\b|fatal|aborted|simulation interrupted} $line]} {
+            error "ngspice in $dir: $line"
+        }
+    }
+    return $log
+}
+
+# parameters from the block benches' logs (figure dicts by bench, taps' ratios), the model at one
+# pulse phase, and its figures as "name = number" lines; transistors: the full IP's response
+# over k = 1..compare, or {} for none
+proc model::report {logs ratios dir phase samples compare transistors} {
+    variable pulse_na
+    set parameters [parameters [dict get $logs pedestal] [dict get $logs droop] \
+        [dict get $logs gain] [dict get $logs loop4] $ratios [abc::counts]]
+    file mkdir $dir
+    set params [file join $dir model.par]
+    write $params [block_text $parameters]
+    set pairs [responses [simulate [compile $dir $phase $samples] $params] $samples]
+    set response [impulse [lindex $pairs 0] $pulse_na]
+    lassign [peak [lrange $response 0 $compare-1]] value k
+    set idle [idle [lindex $pairs 0 0]]
+
+    set out {}
+    foreach key {"pedestal_level 0" "pedestal_slope 0" "droop 0" "input_offset 0" "mem1_error 1"
+            "loop_gain 1"} {
+        append out [format "%s = %.5g\n" [lindex $key 0] [dict get $parameters $key]]
+    }
+    append out [format "ir_err_pct = %.4g\npeak = %.5g\npeak_k = %d\n" [ir_error $response] $value $k]
+    append out [format "idle_peak = %.4g\nidle_dc = %.4g\nidle_nyq = %.4g\n" \
+        [dict get $idle peak] [dict get $idle dc] [dict get $idle nyquist]]
+    if {$transistors ne {}} {
+        lassign [peak $transistors] ip_peak ip_k
+        append out [format "ip_peak = %.5g\nip_peak_k = %d\npeak_err_pct = %.4g\n" $ip_peak $ip_k \
+            [peak_error_pct [lrange $response 0 $compare-1] $transistors]]
+    }
+    return $out
 }
