@@ -334,21 +334,28 @@ proc model::ngspice {dir text} {
     if {$failed} {
         error "ngspice failed in $dir: $message"
     }
+    check_log $log $dir
+    return $log
+}
+
+# an ngspice log with an error line voids the run (a failed let or meas leaves no figure, or
+# an old one)
+proc model::check_log {log where} {
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\b|fatal|aborted|simulation interrupted} $line]} {
-            error "ngspice in $dir: $line"
+        if {[regexp -nocase {^\s*error\y|\yfatal\y|\yaborted\y|simulation interrupted} $line]} {
+            error "ngspice in $where: $line"
         }
     }
-    return $log
 }
 
 # parameters from the block benches' logs (figure dicts by bench, taps' ratios), the model at one
 # pulse phase, and its figures as "name = number" lines; transistors: the full IP's response
-# over k = 1..compare, or {} for none
+# over k = 1..compare, or {} for none; with a cell_noise log, the dynamic range estimate
 proc model::report {logs ratios dir phase samples compare transistors} {
+    set counts [abc::counts]
     variable pulse_na
     set parameters [parameters [dict get $logs pedestal] [dict get $logs droop] \
-        [dict get $logs gain] [dict get $logs loop4] $ratios [abc::counts]]
+        [dict get $logs gain] [dict get $logs loop4] $ratios $counts]
     file mkdir $dir
     set params [file join $dir model.par]
     write $params [block_text $parameters]
@@ -370,5 +377,67 @@ proc model::report {logs ratios dir phase samples compare transistors} {
         append out [format "ip_peak = %.5g\nip_peak_k = %d\npeak_err_pct = %.4g\n" $ip_peak $ip_k \
             [peak_error_pct [lrange $response 0 $compare-1] $transistors]]
     }
+    if {[dict exists $logs cell_noise]} {
+        set held [figure [dict get $logs cell_noise] held_noise]
+        set range [dynamic_range $counts $held]
+        append out [format "held_noise = %.4g\nnoise_na = %.4g\nfull_scale_na = %.4g\ndr_db = %.4g\n" \
+            $held [dict get $range noise_na] [dict get $range full_scale_na] [dict get $range dr_db]]
+        append out "dr_db: an estimate, each memory cell's held noise from .noise with S1 closed\
+            (benches/cell_noise.sp), not a periodic noise analysis\n"
+    }
     return $out
+}
+
+# The counted ladder in state currents (the circuit's z, before chopping): every tap a count over
+# its core's units. Returns {A C}, with B = e_1; the chopping does not change what follows.
+proc model::ladder {counts} {
+    set m [dict get $counts m]
+    lassign [dict get $counts g] numerator denominator
+    set g [expr {double($numerator) / $denominator}]
+    set ratio {apply {{t} {expr {double([lindex $t 1]) / [lindex $t 2]}}}}
+    set A [lrepeat 5 [lrepeat 5 0.0]]
+    lset A 0 0 [expr {-[{*}$ratio [dict get $counts a11]] / [lindex $m 0]}]
+    for {set i 0} {$i < 4} {incr i} {
+        lset A $i $i+1 [expr {-[{*}$ratio [lindex [dict get $counts up] $i]] / [lindex $m $i+1]}]
+        lset A $i+1 $i [expr {[{*}$ratio [lindex [dict get $counts dn] $i]] / [lindex $m $i]}]
+    }
+    set C {}
+    foreach t [dict get $counts y] sign [dict get $counts sign] units $m {
+        lappend C [expr {$sign * [{*}$ratio $t] * $g / $units}]
+    }
+    list $A $C
+}
+
+# Dynamic range estimate, dB: the output peak for a pulse that takes the largest state to half
+# its cell's bias, over the output noise when every memory cell (two a state) adds an
+# independent held noise of noise_rel times its bias at each hold, summed over k = 0..n-1
+proc model::dynamic_range {counts noise_rel {n 600}} {
+    variable unit_na
+    lassign [ladder $counts] A C
+    set Ad [math::linearalgebra::add $A [math::linearalgebra::mkIdentity 5]]
+    set bias [lmap units [dict get $counts m] {expr {$units * $unit_na / 8.0}}]
+    set x [math::linearalgebra::mkVector 5 0.0]
+    lset x 0 1.0
+    set largest 0.0
+    set peak 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        foreach v $x b $bias { set largest [expr {max($largest, abs($v) / $b)}] }
+        set peak [expr {max($peak, [math::linearalgebra::dotproduct $C $x])}]
+        set x [math::linearalgebra::matmul $Ad $x]
+    }
+    set full_scale [expr {0.5 / $largest}]
+    set variance 0.0
+    for {set i 0} {$i < 5} {incr i} {
+        set x [math::linearalgebra::mkVector 5 0.0]
+        lset x $i 1.0
+        set gain 0.0
+        for {set k 0} {$k < $n} {incr k} {
+            set gain [expr {$gain + [math::linearalgebra::dotproduct $C $x] ** 2}]
+            set x [math::linearalgebra::matmul $Ad $x]
+        }
+        set variance [expr {$variance + 2.0 * ($noise_rel * [lindex $bias $i]) ** 2 * $gain}]
+    }
+    set noise [expr {sqrt($variance)}]
+    dict create full_scale_na $full_scale peak_na [expr {$peak * $full_scale}] noise_na $noise \
+        dr_db [expr {20.0 * log10($peak * $full_scale / $noise)}]
 }

@@ -1,6 +1,7 @@
 # The model bench (signoff command): the block benches and the full IP to k = 15 with its twin
 # through the run's header and netlist, then the model from the blocks' figures, held against
-# the full IP's peak. Works in $SIGNOFF_DIR; any failed run exits 1 with no figure.
+# the full IP's peak, and the dynamic range estimate from cell_noise's .noise. Works in
+# $SIGNOFF_DIR; any failed run exits 1 with no figure.
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
@@ -14,7 +15,7 @@ meas::main model_bench {
     set work $::env(SIGNOFF_DIR)
 
     set logs {}
-    foreach bench {pedestal droop gain loop4 taps model_ip} {
+    foreach bench {pedestal droop gain loop4 taps cell_noise model_ip} {
         set dir [file join $work $bench]
         file delete -force $dir
         set text [model::deck [file join $root benches $bench.sp] $::env(SIGNOFF_HEADER) \

@@ -128,6 +128,29 @@ test model-responses-garbled {a sample that is not a number fails} -body {
     model::responses "twin 1 0 0\npulse 1 1 x\n" 2
 } -returnCodes error -match glob -result {*not a number*}
 
+test model-log-error {an ngspice log with an error line fails} -body {
+    model::check_log "No. of Data Rows : 1\nError: RHS \"vn/z\" invalid\nheld = 1\n" noise
+} -returnCodes error -match glob -result {*Error: RHS*}
+
+test model-log-clean {a log with warnings only passes} -body {
+    model::check_log "Warning: redefinition of .subckt sgc_gm, ignored\nheld = 1\n" noise
+} -result {}
+
+test model-deck {title first, then header, netlist, and the deck with its includes made absolute} -body {
+    set dir [makeDirectory deck]
+    makeFile "* fixture\n" fixture.inc $dir
+    set bench [makeFile "Title line\n.include fixture.inc\nr1 a 0 1k\n.end" bench.sp $dir]
+    set lines [split [model::deck $bench /h/header.spice /h/cells.spice $dir] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+        [expr {[lindex $lines 3] eq ".include [file join $dir fixture.inc]"}] [lindex $lines 4]
+} -result {{Title line} {.include /h/header.spice} {.include /h/cells.spice} 1 {r1 a 0 1k}}
+
+test model-deck-missing-include {a deck whose include is missing fails} -body {
+    set dir [makeDirectory deck2]
+    set bench [makeFile "Title\n.include nothere.inc\n.end" bench.sp $dir]
+    model::deck $bench /h/header.spice /h/cells.spice $dir
+} -returnCodes error -match glob -result {*cannot read its include*}
+
 test model-ideal {the ideal model is the counted set: 0.180% from h} -body {
     set pair [lindex [model_response "end\n" 0] 0]
     format %.3f [model::ir_error [model::impulse $pair $model::pulse_na]]
@@ -203,5 +226,40 @@ test model-params-bad-line {a parameter block with an unknown name fails in Icar
 test model-params-bad-index {a state index out of range fails in Icarus} -body {
     model_response "mem1_error 6 0.01\nend\n" 0
 } -returnCodes error -match glob -result {*not understood*}
+
+test model-ladder {the state-current ladder is the counted system moved by its state scaling} -body {
+    lassign [model::ladder $counts] A C
+    set s [dict get $counted s]
+    set Ax [dict get $counted A]
+    set Cx [dict get $counted C]
+    set worst 0.0
+    for {set i 0} {$i < 5} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set want [expr {[lindex $s $i] * [lindex $Ax $i $j] / [lindex $s $j]}]
+            set worst [expr {max($worst, abs([lindex $A $i $j] - $want))}]
+        }
+        set worst [expr {max($worst, abs([lindex $C $i] - [lindex $Cx $i] / [lindex $s $i]))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test model-dynamic-range {noise twice as large costs 6 dB} -body {
+    set a [dict get [model::dynamic_range $counts 0.001] dr_db]
+    set b [dict get [model::dynamic_range $counts 0.002] dr_db]
+    format %.2f [expr {$a - $b}]
+} -result 6.02
+
+test model-dynamic-range-scale {a pulse at full scale takes the largest state to half its bias} -body {
+    set range [model::dynamic_range $counts 0.001]
+    lassign [model::ladder $counts] A C
+    set Ad [math::linearalgebra::add $A [math::linearalgebra::mkIdentity 5]]
+    set x [list [dict get $range full_scale_na] 0.0 0.0 0.0 0.0]
+    set largest 0.0
+    for {set k 0} {$k < 200} {incr k} {
+        foreach v $x units [dict get $counts m] { set largest [expr {max($largest, abs($v) / ($units * 5.0))}] }
+        set x [math::linearalgebra::matmul $Ad $x]
+    }
+    format %.4f $largest
+} -result 0.5000
 
 cleanupTests
