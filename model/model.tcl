@@ -364,6 +364,15 @@ proc model::report {logs ratios dir phase samples compare transistors} {
     lassign [peak [lrange $response 0 $compare-1]] value k
     set idle [idle [lindex $pairs 0 0]]
 
+    # k, h, model, transistors (? past compare) for doc/model_plot.gp
+    set h [abc::impulse [llength $response]]
+    set rows {}
+    for {set k 1} {$k <= [llength $response]} {incr k} {
+        set ip [expr {$k <= [llength $transistors] ? [lindex $transistors $k-1] : "?"}]
+        lappend rows [format "%d %.6g %.6g %s" $k [lindex $h $k-1] [lindex $response $k-1] $ip]
+    }
+    write [file join $dir response.txt] [join $rows \n]\n
+
     set out {}
     foreach key {"pedestal_level 0" "pedestal_slope 0" "droop 0" "input_offset 0" "mem1_error 1"
             "loop_gain 1"} {
