@@ -367,9 +367,9 @@ proc model::report {logs ratios dir phase samples compare transistors} {
     # k, h, model, transistors (? past compare) for doc/model_plot.gp
     set h [abc::impulse [llength $response]]
     set rows {}
-    for {set k 1} {$k <= [llength $response]} {incr k} {
-        set ip [expr {$k <= [llength $transistors] ? [lindex $transistors $k-1] : "?"}]
-        lappend rows [format "%d %.6g %.6g %s" $k [lindex $h $k-1] [lindex $response $k-1] $ip]
+    for {set j 1} {$j <= [llength $response]} {incr j} {
+        set ip [expr {$j <= [llength $transistors] ? [lindex $transistors $j-1] : "?"}]
+        lappend rows [format "%d %.6g %.6g %s" $j [lindex $h $j-1] [lindex $response $j-1] $ip]
     }
     write [file join $dir response.txt] [join $rows \n]\n
 

@@ -227,6 +227,28 @@ test model-params-bad-index {a state index out of range fails in Icarus} -body {
     model_response "mem1_error 6 0.01\nend\n" 0
 } -returnCodes error -match glob -result {*not understood*}
 
+# block logs of an ideal cell: no pedestal, no droop, unit gains, taps on their counts
+proc ideal_logs {} {
+    dict create pedestal [model::figures [pedestal_log 0.0 0.0]] \
+        droop [model::figures "i_start = -2e-08\ni_end = -2e-08\n"] \
+        gain [model::figures "ratio = 1.0\n"] loop4 [model::figures "gain = 1.0\n"]
+}
+
+test model-report-ideal {ideal blocks: the counted set's peak at k = 11, 0.180% from h} -body {
+    set f [model::figures [model::report [ideal_logs] [taps::expected $counts] \
+        [makeDirectory report] 0 60 15 {}]]
+    list [model::figure $f peak_k] [format %.4f [model::figure $f peak]] \
+        [format %.3f [model::figure $f ir_err_pct]]
+} -result {11 0.8735 0.180}
+
+test model-report-transistors {transistors 2% under h: the counted model reads 2.02% above them} -body {
+    set h15 [lrange [abc::impulse 15] 0 14]
+    set low [lmap v $h15 {expr {$v * 0.98}}]
+    set f [model::figures [model::report [ideal_logs] [taps::expected $counts] \
+        [makeDirectory report2] 0 60 15 $low]]
+    list [model::figure $f ip_peak_k] [format %.2f [model::figure $f peak_err_pct]]
+} -result {11 2.02}
+
 test model-ladder {the state-current ladder is the counted system moved by its state scaling} -body {
     lassign [model::ladder $counts] A C
     set s [dict get $counted s]
