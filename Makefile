@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
-.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings ctrl-flow
+.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings ctrl-flow model-yield
 
 all: doc/ir10k_tt.png
 
@@ -42,6 +42,30 @@ ir-mismatch:
 		-title "IR error over mismatch" \
 		-run "make ir-mismatch (signoff sim signoff/bielet.toml ir10k --corner tt --samples 8, pulse run and its twin on the same draw) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 		-out doc/mismatch.md
+
+# the model's IR-error yield and idle offset over mismatch at tt, doc/model_yield.md; not part
+# of CI. Nominal parameters from the block benches at tt (droop at 27 C); sigmas from the gain
+# bench (cell gain 1.00%, and from its 30 draws' i_pos + i_neg a core offset of 1.6% of its
+# bias), loop4 (0.063%) and the taps bench over 8 seeds (3.0% a tap); the in-cell and out-cell
+# take the cell's sigma. signoff sim exits 1 on a missed row as well (loop4 at tt), so the runs
+# go on, and run_model.tcl fails on any figure missing from their logs
+MODEL_RUNS := build/signoff
+YIELD_DRAWS ?= 1000
+YIELD_SEED ?= 1
+model-yield:
+	-for bench in pedestal gain loop4 taps; do \
+		$(SIGNOFF) sim signoff/bielet.toml $$bench --corner tt --samples 0 -j 1; done
+	-$(SIGNOFF) sim signoff/bielet.toml droop --corner tt --at temp=27 -j 1
+	tclsh model/run_model.tcl -pedestal $(MODEL_RUNS)/bielet.sim.pedestal/spec/pedestal/tt/run.log \
+		-droop $(MODEL_RUNS)/bielet.sim.droop/spec/droop/tt_temp_27.0/run.log \
+		-gain $(MODEL_RUNS)/bielet.sim.gain/spec/gain/tt/run.log \
+		-loop4 $(MODEL_RUNS)/bielet.sim.loop4/spec/loop4/tt/run.log \
+		-ratios $(MODEL_RUNS)/bielet.sim.taps/spec/taps/tt/ratios.txt -dir build/model/tt
+	tclsh model/yield.tcl -params build/model/tt/model.par -draws $(YIELD_DRAWS) -seed $(YIELD_SEED) \
+		-cell_sigma 0.0100 -loop_sigma 0.00063 -tap_sigma 0.030 -io_sigma 0.0100 \
+		-offset_sigma 0.016 -mismatch doc/mismatch.md -dir build/model/yield \
+		-run "make model-yield ($(YIELD_DRAWS) draws, seed $(YIELD_SEED)) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
+		-out doc/model_yield.md
 
 # each block's shortest bench at the crossings of the ranges; not part of CI
 crossings:

@@ -9,6 +9,8 @@ Bielet impulse response to k = 15 at a 10 kHz sample clock, with its pulse-free 
 
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
+* xmu 0.49 as in ir10k: the trapezoidal rule with a trace of backward Euler
+.options xmu=0.49
 .param tramp=100u
 .param T=100u tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=8 iu=40n upulse={0.4*iu}
 * pulse_on: 0 for the twin, 1 for the pulse run

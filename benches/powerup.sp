@@ -8,6 +8,9 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
+* xmu 0.49: the trapezoidal rule with a trace of backward Euler, which damps its point-to-point
+* ringing on the logic's nodes and on the extraction's stiff nodes (doc/failures.md)
+.options xmu=0.49
 .param tramp=100u
 .param T=100u tclk={T/8} iu=40n
 .csparam tstart={tramp}

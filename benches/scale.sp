@@ -1,8 +1,9 @@
 Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 * two transients a clock (the twin, then the pulse run); rst_n rises at trst, once the bank has
-* settled; the pulse is in period k0 and the response is read to period k0 + 31, so the first
-* lobe (peak at k = 11) lies well inside the first half of the samples; the instants go to
-* timing.txt, prefixed by the clock.
+* settled; the pulse is in period k0 and the response is read for nread samples, in which the
+* peak time is searched: the first lobe peaks at k = 11 and the trough follows at k = 25, so
+* nread = 18 holds the whole lobe and no other. The instants go to timing.txt, prefixed by the
+* clock.
 * Each clock's twin is the same circuit run first with the pulse off (alterparam and reset keep
 * the run's mismatch draw); the pulse run's vectors are interpolated onto the twin's time points.
 .include ip/sgc_ladder.spice
@@ -13,14 +14,19 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 .param Tfast=100u Tslow=500u
 * KLU: the sparse solver spent ten times longer factoring the full IP
 .options klu
+* xmu 0.49: the trapezoidal rule with a trace of backward Euler, which damps its point-to-point
+* ringing on the logic's nodes and on the extraction's stiff nodes (doc/failures.md)
+.options xmu=0.49
 .param tramp=100u
-.param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 iu=40n upulse={0.4*iu} tread={T/100}
+.param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 nread=18 iu=40n upulse={0.4*iu}
++ tread={T/100}
 * pulse_on: 0 for the twin, 1 for the pulse run
 .param pulse_on=0
 .csparam t1={t0+(k0+1)*T+4*tclk-tread}
 .csparam tpulse={t0+k0*T+4*tclk-tread}
 .csparam period={T}
-.csparam tstop={t0+(k0+32)*T}
+.csparam tstop={t0+(k0+nread+1)*T}
+.csparam nsearch={nread}
 .csparam tslow={Tslow}
 
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
@@ -39,6 +45,7 @@ save vy#branch xdut.xip.p2
 echo "fast_t1 $&t1" > timing.txt
 echo "fast_tpulse $&tpulse" >> timing.txt
 echo "fast_period $&period" >> timing.txt
+echo "search $&nsearch" >> timing.txt
 * 10 kHz: the twin (tran1), then the pulse run (tran2)
 tran 0.5u $&tstop 0 2u
 rusage cputime

@@ -260,3 +260,86 @@ Found in this revision
      - Keepers on the switch nodes (a header-limited inverter and two 0.42/20 in series), so each
        node snaps to vdd once past about 0.5 V.
      - ``powerup`` (every corner), cmp_dc in make crossings; doc/failures.md.
+
+Review of the second landing (R20 to R31)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R20
+     - make ir-mismatch, 8 draws at tt: IR error 5.1 to 12.2% (mean 8.5%); the taps bench over
+       8 seeds puts each tap 3.0% RMS from its count.
+     - serious
+     - Not built yet: local tap tails and arrays sized from a measured g_m/I.
+     - ``ir_mismatch`` and ``taps_spread`` pending.
+   * - R21
+     - The model's yield drawn from the gain and loop4 spreads alone would leave out the taps.
+     - serious
+     - The model's draws take each tap's error from the taps bench's spread.
+     - ``model_yield`` pending.
+   * - R22
+     - An L over 20.2 um stops the run; a series stack of five units carries 1.12 to 1.18 of a
+       fifth of one unit.
+     - minor
+     - Ratios are counts of identical units; stacks face only identical stacks.
+     - ``tap_gains`` (taps, every corner).
+   * - R23
+     - CI's critical path is scale (four full-IP runs in a row, about 57 CPU-minutes), and the
+       extracted cores add about half.
+     - serious
+     - Not met yet; each bench's CPU time is in the closing note.
+     - ``cpu_budget`` pending.
+   * - R24
+     - The phase lines were driven straight from the state flops; at fs, 1.62 V, 70 C the whole
+       IP lost a slot every fourth period, at the edge on which ex2 rises with p2.
+     - serious
+     - Traced on node waveforms to the integration (the trapezoidal rule's ringing on the flops'
+       nodes with a half-nanosecond step across b's D; Gear-2 and trtol = 1 kept every slot;
+       the real margin is 1.6 ns). Every output line now has its own buf_4 and the full-IP
+       decks run xmu 0.49.
+     - ``ctrl_slots`` and ``ctrl_exchange`` (ctrl_phases with the lines' switch gates, every
+       corner); ir10k, scale and powerup check p2 at every read instant, on the extracted
+       cores; doc/failures.md.
+   * - R25
+     - The 0.7% tap budget left out the exchange residual and the nominal error.
+     - serious
+     - Budget of 0.5% a tap and 0.8% a cell, carried by one calculation.
+     - ``model_yield`` pending.
+   * - R26
+     - A tap's ratio to I_A passes through the core's local diode.
+     - serious
+     - Not built yet: tap tails from the core's own diode line.
+     - ``taps_spread`` pending.
+   * - R27
+     - A single-ended y tap puts its sink's mismatch straight on the comparator.
+     - serious
+     - y taps keep their matched differential loads (as built).
+     - ``idle_ripple`` row; ir-mismatch's idle_nyq.
+   * - R28
+     - Sunk half-tails cost the power stretch.
+     - minor
+     - None are built yet; counted in the power row when they are.
+     - ``power`` and ``power_stretch`` rows.
+   * - R29
+     - Array areas from an assumed g_m/I miss by 15 to 60%.
+     - minor
+     - Not built yet: g_m/I from a bench at the unit's current.
+     - ``taps_spread`` pending.
+   * - R30
+     - At ss_cold the whole response sits 6.6% low; no bench measures the in-cell's or
+       out-cell's gain.
+     - serious
+     - Not built yet: the iocell bench.
+     - ``iocell`` pending.
+   * - R31
+     - IR error is read at 10 kHz alone; a run at a lower clock read 3.6% low.
+     - serious
+     - Not built yet: scale prints the 2 kHz run's IR error.
+     - ``ir_2k`` pending.

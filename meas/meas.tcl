@@ -172,7 +172,7 @@ proc meas::idle {data twincol t1 period unit {n 60} {first 41}} {
 # k* = the largest positive sample among k = 1..n/2, so a negative first lobe (swapped sign)
 # is passed over, never taken as the peak; delta = vertex of the parabola through k*-1, k*, k*+1
 # (within +-0.5); returns t1 + (k* - 1 + delta) period.
-proc meas::peak_time {data ycol t1 period {twincol {}}} {
+proc meas::peak_time {data ycol t1 period {twincol {}} {nsearch {}}} {
     CheckPositive period $period
     set times [Column $data time]
     set n [expr {int(floor(([lindex $times end] - $t1) / $period * (1 + 1e-12))) + 1}]
@@ -180,7 +180,16 @@ proc meas::peak_time {data ycol t1 period {twincol {}}} {
         error "peak_time: fewer than 6 samples from t1 = $t1 in the data"
     }
     set y [Samples $data $ycol $t1 $period $n $twincol]
-    set half [expr {$n / 2}]
+    # the first lobe lies in k = 1..nsearch, the first half of the data unless given
+    if {$nsearch eq {}} {
+        set half [expr {$n / 2}]
+    } elseif {![string is integer -strict $nsearch] || $nsearch < 3} {
+        error "peak_time: nsearch '$nsearch' is not a whole number of at least 3"
+    } elseif {$nsearch > $n} {
+        error "peak_time: the data ends at k = $n, before k = $nsearch"
+    } else {
+        set half $nsearch
+    }
     set best -1
     for {set i 0} {$i < $half} {incr i} {
         if {$best < 0 || [lindex $y $i] > [lindex $y $best]} { set best $i }
@@ -203,8 +212,8 @@ proc meas::peak_time {data ycol t1 period {twincol {}}} {
     return [expr {$t1 + ($best + $delta) * $period}]
 }
 
-proc meas::peak_delay {data ycol t1 period tpulse {twincol {}}} {
-    expr {[peak_time $data $ycol $t1 $period $twincol] - $tpulse}
+proc meas::peak_delay {data ycol t1 period tpulse {twincol {}} {nsearch {}}} {
+    expr {[peak_time $data $ycol $t1 $period $twincol $nsearch] - $tpulse}
 }
 
 # integral of |v| (absolute) or v over [ta, tb], trapezoids, segment ends interpolated

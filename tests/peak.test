@@ -94,4 +94,33 @@ test peak-delay {peak_delay is the peak time less the pulse instant} -body {
     expr {abs($delay / $period - 11.25) < 1e-6}
 } -result 1
 
+proc peak_in {name values nsearch} {
+    global t1 period
+    set path [makeFile {} $name.txt]
+    synth::response $path $t1 $period $values 1.0
+    meas::peak_time [meas::read_wrdata $path] v(y) $t1 $period {} $nsearch
+}
+
+test peak-search-window {a window of 18 samples finds h's peak at k = 11, which a first half of 9 cuts off} -body {
+    # synth adds 3 periods after the last value: 18 samples from 15 values of h
+    set values [lrange [abc::impulse 60] 0 14]
+    set k [index_of [peak_in window $values 18]]
+    set half [catch {peak_in window_half $values {}} message]
+    list [expr {abs($k - 11) < 0.5}] $half [string match {peak_time: largest sample is the last of k = 1..9*} $message]
+} -result {1 1 1}
+
+test peak-search-second-lobe {the window keeps a larger later lobe out} -body {
+    set values [sequence 40 {expr {exp(-pow(($k - 8.4) / 3.0, 2)) + 2.0 * exp(-pow(($k - 30.0) / 3.0, 2))}}]
+    list [expr {abs([index_of [peak_in lobes $values 18]] - 8.4) < 0.05}] \
+        [expr {abs([index_of [peak_in lobes_all $values 40]] - 30.0) < 0.05}]
+} -result {1 1}
+
+test peak-search-past-data {a window past the data's end is an error} -body {
+    peak_in short [sequence 12 {expr {exp(-pow(($k - 6.0) / 3.0, 2))}}] 18
+} -returnCodes error -result {peak_time: the data ends at k = 15, before k = 18}
+
+test peak-search-garbled {a window that is not a whole number is an error} -body {
+    peak_in garbled [sequence 30 {expr {exp(-pow(($k - 6.0) / 3.0, 2))}}] 1.5e1
+} -returnCodes error -result {peak_time: nsearch '1.5e1' is not a whole number of at least 3}
+
 cleanupTests

@@ -335,3 +335,29 @@ at 0.77 ns against their 0.75 ns limit at the slow corner (6_finish.rpt). Cause:
 port buffers were buf_2 on 0.1 pF, and repair_design found the twelve violations at placement
 and after global routing but resized nothing, with footprint matching on and off. Fix: the port
 buffers are buf_4 (BUFFER_PORTS_ARGS); max slew slack 0.31 ns in the run of 29bb75e.
+
+## A slot lost every fourth period at fs, 1.62 V, 70 C
+Seen: an idle run of the whole IP on the schematic cores (the ir10k deck with clock and reset only,
+16 periods, the logic's nodes saved; signoff sim of a scratch deck on a configuration with the
+crossings fs and sf at 1.62 V and 70 C, 2026-12-23) lost a slot on the edge into slot 4 of period 1,
+the edge on which ex2 rises with p2: flop b went high one slot early and the sequence ran on out of
+step (108 of 120 slots wrong). At sf the same run kept every slot, and so did ctrl_phases at fs with
+its lumped loads. At the failing edge the clock buffer's output was up 0.35 ns after the edge, p2
+and ex2, each a flop output with the whole line on it, passed 1 V at 1.3 ns, and b's D rose from 0
+to 1.34 V in one step of 0.48 ns (1.96 to 2.44 ns), in which b rose to 1.49 V too. On the same edge
+two periods earlier, with ex2 still, b's D rose at 2.05 to 2.48 ns and b held. Through those steps
+the logic's nodes rang point to point by 0.1 to 0.2 V (a: -0.13, +0.08, -0.07 V).
+Cause: the integration, not a race. The flop's master latch shuts about 0.35 ns after the edge
+(its internal clock, saved in a second run), so b's D moving at 2 ns has a real margin of 1.6 ns;
+the same deck with Gear-2 (b's D at 2.16 ns, b held) and with trtol = 1 (16,050 points against
+11,431) kept every slot. The trapezoidal rule's undamped ringing on the flop's nodes, with a step
+of half a nanosecond across a full swing of D, let the shut latch follow its input.
+Fix: every output line of bielet_ctrl is driven by its own buf_4 (flow/synth.tcl), so the state
+flops drive only the logic: b's D now settles 0.85 to 1 ns after the edge, while the steps are
+still 0.15 ns, and the complements come from matched buffers (p1 against p1b 0.05 ns apart,
+0.56 ns before). With the buffers alone the run kept every slot (11,360 points); the full-IP decks
+also run the trapezoidal rule with xmu 0.49, which damps the ringing (every slot kept, 11,082
+points). ctrl_phases now loads each line with the switch gates it drives in the ladder (kit
+devices, channels at vcm) and the 60 fF wire estimate, and keeps every slot at tt, ss_cold,
+ff_hot and at fs and sf at 1.62 V and 70 C (signoff sim, 2026-12-23). The logic draws 24.4 nA
+from the supply in ctrl_phases at tt against 21.3 nA unbuffered.
