@@ -3,7 +3,7 @@ set output out
 set xlabel "time after the pulse is sampled, scale units (10 sample periods)"
 set ylabel "y - twin, nA"
 set grid
-set key top right
+set key bottom center
 # blocks in pairs: 10 kHz then 2 kHz, one pair a temperature
 colors = "#1f4e9c #c0392b #6a8fcf #e08070"
 points = "7 6 5 4"
