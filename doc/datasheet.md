@@ -221,7 +221,7 @@ continuously and sampled with state 1 at the end of p1; the benches move `iin` i
 | p1 and p2 high, us | 37.5 | 37.5 | 37.5 |
 | dead time between p1 and p2, us | 12.5 | 12.5 | 12.5 |
 | clk edge to p1, ns | 0.83 | 1.28 | 0.64 |
-| overlap of p1 with p1b, p2 with p2b, ns | 0.05, 0.04 | 0.16, 0.04 | 0.04, 0.01 |
+| p1b falling after p1 rises, p2b after p2, at vdd/2, ns | 0.05, 0.04 | 0.16, 0.04 | 0.04, 0.01 |
 | slot-table, exchange, start, wake and enable errors | 0 | 0 | 0 |
 | logic supply current, nA | 24.4 | 20.5 | 33.0 |
 
@@ -238,8 +238,8 @@ hold pair and the last read of it (mem1's until p2, mem2's until the end of slot
 
 rst_n low or en low raises `clr` at once, which closes a clear switch across the hold pair of
 every memory cell, forces p1 and p2 low, and resets the slot counter, the chop bits and the
-exchange bits; rst_n low also clears `wake`, which en leaves as it is. `clr` falls on the first rising `clk` edge after both are high, and p1 rises on the
-second. The interface requires en low across any stop of `clk`: the hold nodes leak while the
+exchange bits; rst_n low also clears `wake`, which en leaves as it is. `clr` falls on the first
+rising `clk` edge after both are high, and p1 rises on the second. The interface requires en low across any stop of `clk`: the hold nodes leak while the
 clock is stopped, and en low clears them, so a clock start is always a rise of en.
 
 ### Wake
