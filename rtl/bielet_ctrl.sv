@@ -90,10 +90,34 @@ module bielet_ctrl (
   assign ch_in  = ch_in_q;
   assign ch_out = ch_out_q;
 
-  // y is read on the edge that ends slot 3; the cmp synchroniser and the
-  // 128-period mask go between cmp and wake_set
+  // cmp synchroniser, no reset (the mask covers its first edges): cmp is
+  // read on the edge that ends slot 3, wake decided on the edge that ends slot 5
+  logic sync1;
+  logic sync2;
+
+  always_ff @(posedge clk) begin
+    sync1 <= cmp;
+    sync2 <= sync1;
+  end
+
+  // wake mask of 128 periods, reloaded by rst_n and en low. ch_in and ex1
+  // carry the period number's two low bits (ex1 falls into slot 7 of periods
+  // 3, 7, 11, ...), so count is floor(k / 4) at the decision of period k and
+  // stops at 32, from period 128 on
+  logic [5:0] count;
+  logic masked;
+  assign masked = ~count[5];
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) count <= 6'd0;
+    else if (masked & slot6 & ~ch_in_q & ex1_q) count <= count + 6'd1;
+  end
+
+  logic slot5;
+  assign slot5 = p2_q & b & ~a;
+
   logic wake_set;
-  assign wake_set = cmp & slot3;
+  assign wake_set = sync2 & slot5 & ~masked;
 
   // the processor holds wake_clr high until wake falls
   logic wake_clear_n;
