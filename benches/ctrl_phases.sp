@@ -1,4 +1,4 @@
-ctrl phases: slot timing, chop and exchange bits, clear and wake of bielet_ctrl at fs = 10 kHz
+ctrl phases: slot timing, chop and exchange bits, clear, cmp synchroniser and masked wake of bielet_ctrl at fs = 10 kHz
 vdd vdd 0 pwl(0 0 100u {vdd})
 * charge meter on the supply: a mean of i(vdd) over time points is wrong here, since
 * the source current rings point to point after each 0.1 ns edge (+-0.1 mA)
@@ -19,7 +19,8 @@ rrst rst_source rst_n 10k
 * en follows the supply, drops at 735 us (slot 7 of period 5: ex1 and ex2 high)
 ven en_source 0 pwl(0 0 100u {vdd} 735u {vdd} 735.05u 0)
 ren en_source en 10k
-* cmp high inside slot 3 and inside slot 4 of period 0 (no wake), across the end of slot 3 of period 1 (wake)
+* cmp high across the end of slot 2 and across the end of slot 4 of period 0, across the end of
+* slot 3 of period 1 (a read): all inside the 128-period mask, so no wake
 vcmp cmp_source 0 pwl(0 0 171.875u 0 171.925u {vdd} 187.5u {vdd} 187.55u 0
 + 193.75u 0 193.8u {vdd} 215u {vdd} 215.05u 0
 + 284.375u 0 284.425u {vdd} 296.875u {vdd} 296.925u 0)
@@ -103,7 +104,7 @@ echo "ex1_to_chin_ns = $&ex1_to_chin_ns"
 echo "ex2_to_chout_ns = $&ex2_to_chout_ns"
 
 * levels in the middle of each slot against the slot table
-linearize v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(ex1) v(ex1b) v(ex2) v(ex2b) v(clr) v(clrb) v(ch_in) v(ch_out) v(wake)
+linearize v(vdd) v(cmp) v(xctrl.sync1) v(xctrl.sync2) v(p1) v(p1b) v(p2) v(p2b) v(ex1) v(ex1b) v(ex2) v(ex2b) v(clr) v(clrb) v(ch_in) v(ch_out) v(wake)
 let tstep = 0.5u
 let tslot = 12.5u
 * ex1 flips into slot 7, ex2 into slot 4, of odd periods; 47 slots: two flips of ex1, three of ex2
@@ -161,19 +162,39 @@ let start_errors = start_errors + (v(clr)[k] gt low) + (v(clrb)[k] lt high) + (v
 let start_errors = start_errors + (v(ex1)[k] gt low) + (v(ex2)[k] gt low)
 echo "start_errors = $&start_errors"
 
-* wake: low after the slot 3 and slot 4 pulses, set by the read edge of period 1, cleared by wake_clr
+* wake: masked, low through the three pulses, the decision of period 1 (315.625 us) and wake_clr
 let wake_errors = 0
 let k = floor(230u / tstep + 0.5)
 let wake_errors = wake_errors + (v(wake)[k] gt low)
 let k = floor(300u / tstep + 0.5)
-let wake_errors = wake_errors + (v(wake)[k] lt high)
+let wake_errors = wake_errors + (v(wake)[k] gt low)
+let k = floor(330u / tstep + 0.5)
+let wake_errors = wake_errors + (v(wake)[k] gt low)
 let k = floor(355u / tstep + 0.5)
-let wake_errors = wake_errors + (v(wake)[k] lt high)
+let wake_errors = wake_errors + (v(wake)[k] gt low)
 let k = floor(365u / tstep + 0.5)
 let wake_errors = wake_errors + (v(wake)[k] gt low)
 let k = floor(420u / tstep + 0.5)
 let wake_errors = wake_errors + (v(wake)[k] gt low)
 echo "wake_errors = $&wake_errors"
+
+* synchroniser: in each slot, sync1 holds cmp from the edge that began it, sync2 cmp from the
+* edge before (the flops of rtl/bielet_ctrl.sv by their own names)
+let sync_errors = 0
+let n = 1
+while n lt 47
+  let te = 140.625u + n * tslot
+  let k = floor((te + 0.5 * tslot) / tstep + 0.5)
+  let high = 0.8 * v(vdd)[k]
+  let low = 0.2 * v(vdd)[k]
+  let e_s1 = v(cmp)[floor((te - 0.25u) / tstep + 0.5)] gt 0.5 * v(vdd)[k]
+  let e_s2 = v(cmp)[floor((te - tslot - 0.25u) / tstep + 0.5)] gt 0.5 * v(vdd)[k]
+  let bad = e_s1 * (v(xctrl.sync1)[k] lt high) + (1 - e_s1) * (v(xctrl.sync1)[k] gt low)
+  let bad = bad + e_s2 * (v(xctrl.sync2)[k] lt high) + (1 - e_s2) * (v(xctrl.sync2)[k] gt low)
+  let sync_errors = sync_errors + (bad gt 0)
+  let n = n + 1
+end
+echo "sync_errors = $&sync_errors"
 
 * en low at 735 us clears at once, between clk edges
 let k = floor(737u / tstep + 0.5)

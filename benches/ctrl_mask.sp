@@ -1,0 +1,128 @@
+ctrl mask: 128-period wake mask, cmp read through the synchroniser, wake_clr and reload by en, bielet_ctrl at fs = 10 kHz
+vdd vdd 0 pwl(0 0 100u {vdd})
+vss vss 0 0
+
+* clk 80 kHz as in ctrl_phases: slot 12.5 us, period 100 us, slot 0 of period 0 at 140.625 us
+* hazard: edges of 0.1 ns on source breakpoints. ngspice resolves the kit flops only when their
+* clock switches just after a breakpoint: with pulse() or 50 ns ramps it steps across the switching
+* and the counter skips states
+vclk clk_source 0 pwl(0 0 3.1249u 0 3.125u {vdd} 9.3749u {vdd} 9.375u 0 12.5u 0) r=0 td=100u
+rclk clk_source clk 10k
+vrst rst_source 0 pwl(0 0 120u 0 120.05u {vdd})
+rrst rst_source rst_n 10k
+
+* mid(k, s) = 140.625u + k 100u + (s + 0.5) 12.5u: mid-slot s of period k; every level changes there
+* en low from mid(132, 2) to mid(132, 4): slot 0 of the new period 0 at 13415.625 us
+ven en_source 0 pwl(0 0 100u {vdd} 13371.875u {vdd} 13371.925u 0 13396.875u 0 13396.925u {vdd})
+ren en_source en 10k
+* cmp high across every read of periods 0 to 127 (mid(0, 3) to mid(127, 4)); across the read of
+* period 128 only (mid 3 to mid 4); across the ends of slots 1, 2 and 4, 5 of period 129 but not
+* the read; across the reads of periods 130 and 131 (mid(130, 3) to mid(131, 4)); from mid(132, 3)
+* on, across the reads of the new periods 0 to 2 after en
+vcmp cmp_source 0 pwl(0 0 184.375u 0 184.425u {vdd} 12896.875u {vdd} 12896.925u 0
++ 12984.375u 0 12984.425u {vdd} 12996.875u {vdd} 12996.925u 0
++ 13059.375u 0 13059.425u {vdd} 13084.375u {vdd} 13084.425u 0
++ 13096.875u 0 13096.925u {vdd} 13121.875u {vdd} 13121.925u 0
++ 13184.375u 0 13184.425u {vdd} 13296.875u {vdd} 13296.925u 0
++ 13384.375u 0 13384.425u {vdd})
+rcmp cmp_source cmp 10k
+* wake_clr from mid(128, 7) to mid(129, 0), mid(130, 7) to mid(131, 1) (cmp still high), mid(131, 7) to mid(132, 0)
+vclr wake_clr_source 0 pwl(0 0 13034.375u 0 13034.425u {vdd} 13046.875u {vdd} 13046.925u 0
++ 13234.375u 0 13234.425u {vdd} 13259.375u {vdd} 13259.425u 0
++ 13334.375u 0 13334.425u {vdd} 13346.875u {vdd} 13346.925u 0)
+rclr wake_clr_source wake_clr 10k
+
+xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb ch_in ch_out wake vdd vss
++ bielet_ctrl
+
+* light loads: this deck checks function, ctrl_phases the edges under the line loads
+cp1 p1 0 10f
+cp1b p1b 0 10f
+cp2 p2 0 10f
+cp2b p2b 0 10f
+cclr clr 0 10f
+cclrb clrb 0 10f
+cex1 ex1 0 10f
+cex1b ex1b 0 10f
+cex2 ex2 0 10f
+cex2b ex2b 0 10f
+cchin ch_in 0 10f
+cchout ch_out 0 10f
+cwake wake 0 20f
+
+.control
+save vdd wake p2
+* largest step 2.5 us between edges (ctrl_phases: 0.5 us)
+tran 0.5u 13.7m 0 2.5u
+rusage time
+linearize v(vdd) v(wake) v(p2)
+let tstep = 0.5u
+let t0 = 140.625u
+let tper = 100u
+let tslot = 12.5u
+let t0new = 13415.625u
+* levels at the read of period 128
+let k = floor((t0 + 128 * tper + 3.5 * tslot) / tstep + 0.5)
+let high = 0.8 * v(vdd)[k]
+let low = 0.2 * v(vdd)[k]
+
+* mask: wake low after the masked decisions (mid-slot 6) of periods 0, 1, 2, 63, 64, 126, 127
+* and of the new periods 0 to 2 after en; set by the first read outside it, period 128
+let mask_errors = 0
+compose masked values 0 1 2 63 64 126 127
+let i = 0
+while i lt length(masked)
+  let k = floor((t0 + masked[i] * tper + 6.5 * tslot) / tstep + 0.5)
+  let mask_errors = mask_errors + (v(wake)[k] gt low)
+  let i = i + 1
+end
+let i = 0
+while i lt 3
+  let k = floor((t0new + i * tper + 6.5 * tslot) / tstep + 0.5)
+  let mask_errors = mask_errors + (v(wake)[k] gt low)
+  let i = i + 1
+end
+let k = floor((t0 + 128 * tper + 6.5 * tslot) / tstep + 0.5)
+let mask_errors = mask_errors + (v(wake)[k] lt high)
+echo "mask_errors = $&mask_errors"
+
+* read: cmp at the end of slot 3 is judged on the edge that ends slot 5 (periods 128 and 130);
+* cmp high at the ends of slots 1, 2, 4 and 5 of period 129, low at the read, sets nothing
+let read_errors = 0
+* the bench's instants against the logic: p2 rises on the edge that ends slot 3 (the read)
+let k = floor((t0 + 128 * tper + 3.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(p2)[k] gt low)
+let k = floor((t0 + 128 * tper + 4.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(p2)[k] lt high)
+let k = floor((t0new + 4.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(p2)[k] lt high)
+let k = floor((t0 + 128 * tper + 5.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 129 * tper + 7.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 130 * tper + 2.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 130 * tper + 5.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 130 * tper + 6.5 * tslot) / tstep + 0.5)
+let read_errors = read_errors + (v(wake)[k] lt high)
+echo "read_errors = $&read_errors"
+
+* wake_clr: clears at once (2 us after it rises, between edges); with cmp still high at the
+* read, wake sets again on the first decision after wake_clr falls (period 131)
+let clear_errors = 0
+let k = floor((t0 + 128 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 130 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 131 * tper + 2.5 * tslot) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 131 * tper + 6.5 * tslot) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] lt high)
+let k = floor((t0 + 131 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] gt low)
+let k = floor((t0 + 132 * tper + 1.5 * tslot) / tstep + 0.5)
+let clear_errors = clear_errors + (v(wake)[k] gt low)
+echo "clear_errors = $&clear_errors"
+.endc
+.end
