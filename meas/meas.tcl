@@ -402,3 +402,57 @@ proc meas::count_high {data column t1 period first last vdd} {
     }
     return $count
 }
+
+# stdout of the Icarus reset bench (benches/ctrl_reset): "check COPY STAGE OUTPUT VALUE" lines,
+# then "end N"; returns {unknown checks listed}. Anything else, a repeated check, a missing end
+# or a count that disagrees with it is an error
+proc meas::unknown_outputs {text} {
+    set checks 0
+    set unknown 0
+    set listed {}
+    set seen [dict create]
+    set end {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq {}} continue
+        if {$end ne {}} {
+            error "bench output line $number follows its end line: '$line'"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "end" && [llength $words] == 2 \
+                && [string is integer -strict [lindex $words 1]]} {
+            set end [lindex $words 1]
+            continue
+        }
+        if {[lindex $words 0] ne "check" || [llength $words] != 5} {
+            error "bench output line $number is not a check: '$line'"
+        }
+        lassign $words - copy stage output value
+        if {[dict exists $seen "$copy $stage $output"]} {
+            error "bench output line $number: $copy $stage $output checked twice"
+        }
+        dict set seen "$copy $stage $output" 1
+        switch -- [string tolower $value] {
+            0 - 1 {}
+            x - z {
+                incr unknown
+                lappend listed "$copy $stage $output $value"
+            }
+            default {
+                error "bench output line $number: '$value' of $output is not 0, 1, x or z"
+            }
+        }
+        incr checks
+    }
+    if {$end eq {}} {
+        error "bench output has no end line (the simulation stopped early)"
+    }
+    if {$end != $checks} {
+        error "bench output: end line says $end checks, $checks were read"
+    }
+    if {$checks == 0} {
+        error "bench output: no outputs checked"
+    }
+    return [list $unknown $checks $listed]
+}
