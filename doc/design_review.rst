@@ -25,10 +25,11 @@ First review (R1 to R9)
      - serious
      - The pulse-free twin of the same run is subtracted sample by sample: the same circuit run
        again with the pulse off, so under mismatch it carries the pulse run's own draw; reset and
-       en low close a clear switch across every hold pair. The 128-period wake mask is not built
-       yet.
+       en low close a clear switch across every hold pair; bielet_ctrl masks wake for 128
+       periods from period 0, reloaded by reset and by en low.
      - ir10k (twin subtraction); tcltest ``ir-drift-twin``; ``make ir-mismatch``
-       (doc/mismatch.md); the mask's bench is pending (``ctrl_mask``).
+       (doc/mismatch.md); ``benches/ctrl_mask.sp`` (cmp high across the reads of periods 0 to
+       127 sets no wake, the read of period 128 sets it; kit cells at transistor level).
    * - R2
      - Any die at tt: each loop gain rests on four independent bank outputs, so the loop sigma
        is 2 to 3.4% against a 0.1% budget.
@@ -117,19 +118,20 @@ Second reading of the plan (S1 to S5)
        arbitrary and the first new edge looks like any other.
      - serious
      - The interface requires ``en`` low across any clock stop, rising only after ``clk`` runs
-       again; ``en`` low clears every hold pair asynchronously. Reloading the 128-period mask
-       on ``en`` is part of the mask, which is not built.
-     - ``ctrl_enable`` row (clear and phases low at once after en falls); the mask's bench is
-       pending (``ctrl_mask``).
+       again; ``en`` low clears every hold pair asynchronously and reloads the 128-period wake
+       mask.
+     - ``ctrl_enable`` row (clear and phases low at once after en falls); ``benches/ctrl_mask.sp``
+       (after en falls and rises, cmp high across the reads of periods 0 to 2 sets no wake).
    * - S5
      - ``wake_clr`` had no defined form; a 1 us strobe between two ``clk`` edges is missed by a
        sampled clear, and the next transient gives no new edge on ``wake``.
      - serious
      - ``wake_clr`` is a level held high by the processor until ``wake`` falls, and it clears
-       ``wake`` asynchronously. With ``cmp`` still high, ``wake`` sets again at the next end of
-       slot 3 after ``wake_clr`` falls.
-     - ``ctrl_wake`` row (kit cells at transistor level, wake_clr driven through 10 kOhm); a test
-       with ``wake_clr`` asynchronous to ``clk`` around the model is pending (``ctrl_tb``).
+       ``wake`` asynchronously. With ``cmp`` still high at the read (end of slot 3), ``wake``
+       sets again on the first decision edge (end of slot 5) after ``wake_clr`` falls.
+     - ``benches/ctrl_mask.sp`` (clear_errors: kit cells at transistor level, wake_clr driven
+       through 10 kOhm between clk edges); a test with ``wake_clr`` asynchronous to ``clk``
+       around the model is pending (``ctrl_tb``).
 
 Review of the first landing (R10 to R19)
 ----------------------------------------

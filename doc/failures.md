@@ -328,3 +328,23 @@ comparator high at 7 to 19 read instants in three (idle_peak up to 0.59 I_u). Ca
 split between the cells' gain error (gain bench: 1.00% sigma), their held offsets and the taps'
 ratios; section 5 expected about 3.5% in all. Fix: none yet; the model's yield run (issue 7)
 takes the split, and the row stands in signoff/pending (ir_mismatch).
+
+## Reset bench: every output x under a reset held from power-up
+Seen: the first Icarus reset bench (benches/ctrl_reset) read all 13 outputs of bielet_ctrl as x
+in reset and after its release, in the copy whose rst_n was 0 from time 0, and wake as x in the
+copy whose wake_clr was 1 from time 0 (iverilog -g2012 on the RTL, scratch). Cause: the flops'
+reset is an event control (negedge clear_n); a level held from time 0 gives it no edge in Icarus,
+so the flops never reset in simulation. Kit flops reset on the level. Fix: the bench drives every
+input 1 ns after power-up (unknown before), so reset comes as an edge; 0 of 117 outputs unknown.
+
+## Wake mask ended after 64 periods at ss_cold
+Seen: ctrl_mask at ss_cold on the netlist of `make ctrl` gave mask_errors 3 and read_errors 1
+(signoff sim, 2026-12-23): wake was set by the read of period 64. The counter's bit 4 rose on the
+edge that ends slot 5 of period 63 (6515.63 us), where its enable rises as slot 6 begins and the
+count stood at 15: its D rose 3.2 ns after the clock edge at the source and was still taken (Q at
+3.8 ns), so the count went to 31 there and to 32 on the next edge. tt and ff_hot met every check.
+Cause: one clkbuf_1 drives the clock pins of all 17 flops; at ss_cold its edge at the flops takes
+0.87 ns (10 to 90%), and dfrtp_1 then still takes D some 3 ns after the edge (as flop b did on the
+extracted cores, extracted_ip in signoff/pending). Fix, outside this branch (flow/synth.tcl):
+clkbuf_4 as the buffer that drives the flops. Its edge at the flops takes 0.11 ns; the same deck at
+ss_cold then met every check (ngspice on signoff's deck with that netlist, scratch).
