@@ -18,11 +18,12 @@ read_slang rtl/bielet_ctrl.sv
 hierarchy -check -top bielet_ctrl
 synth -flatten -top bielet_ctrl
 dfflibmap -liberty $lib {*}$avoid
-# clk may arrive with 50 ns edges, far past the flops' 1.5 ns limit:
-# two buffers in a row make about 30 ps of it, one alone 0.7 ns
+# clk may arrive with 50 ns edges, far past the flops' 1.5 ns limit: two buffers in a row
+# sharpen it, and the second, which drives every flop's clock pin, is a clkbuf_4 (a clkbuf_1
+# there gave a 0.87 ns edge at ss_cold, and the mask counter took a D 3 ns after it)
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 clkbufmap -buf sky130_fd_sc_hd__clkbuf_1 X:A
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_1 X:A
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
 opt
 abc -liberty $lib {*}$avoid
 opt_clean
