@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 IR_RUN := build/signoff/bielet.sim.ir10k/spec/ir10k/tt
 
-.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings ctrl-flow model-yield
+.PHONY: all ir10k test tcltest signoff abc ir-mismatch crossings ctrl-flow model-yield datasheet-plots
 
 all: doc/ir10k_tt.png
 
@@ -66,6 +66,13 @@ model-yield:
 		-offset_sigma 0.016 -mismatch doc/mismatch.md -dir build/model/yield \
 		-run "make model-yield ($(YIELD_DRAWS) draws, seed $(YIELD_SEED)) on $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" \
 		-out doc/model_yield.md
+
+# the datasheet's curves from a signoff run's folder; DATASHEET_ARGS names single benches' folders
+# instead, e.g. -ir10k build/signoff/bielet.sim.ir10k/spec/ir10k
+DATASHEET_RUN ?= build/signoff/bielet
+DATASHEET_ARGS ?=
+datasheet-plots:
+	tclsh meas/datasheet.tcl -run $(DATASHEET_RUN) $(DATASHEET_ARGS)
 
 # each block's shortest bench at the crossings of the ranges; not part of CI
 crossings:

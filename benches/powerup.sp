@@ -1,6 +1,8 @@
 Bielet power-up from a 100 us supply ramp, clock at 10 kHz
-* rst_n follows the supply through the fixture's 10 kOhm; the supply current is written out and
-* averaged over each clock period from the end of the ramp
+* rst_n rises 400 us after the end of the ramp, as the datasheet requires, through the fixture's
+* 10 kOhm: released with the supply, the filter starts while the bank is still settling, from
+* saturated states, and the comparator crosses its threshold for 1 to 2 ms (doc/failures.md).
+* The supply current is written out and averaged over each clock period from the end of the ramp
 .include ip/sgc_ladder.spice
 .include ip/bielet_ctrl.spice
 .include ip/bielet.spice
@@ -12,12 +14,12 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 * ringing on the logic's nodes and on the extraction's stiff nodes (doc/failures.md)
 .options xmu=0.49
 .param tramp=100u
-.param T=100u tclk={T/8} iu=40n
+.param T=100u tclk={T/8} iu=40n trst=500u
 .csparam tstart={tramp}
 .csparam period={T}
 
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
-vrst rsts 0 pwl(0 0 {tramp} {vdd})
+vrst rsts 0 pwl(0 0 {trst} 0 {trst+50n} {vdd})
 
 Xdut clks rsts in yo yi fixture_ip
 vy yo yi 0

@@ -68,18 +68,25 @@ list after each run.
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off; its checks are not part of this
-repository), ngspice 45, Yosys with read_slang, Magic 8.3 (the drawn cores), tclsh 8.6 with tcllib
-2.0, the SKY130 kit under `$PDK_ROOT` (sky130A) and gnuplot for the plot.
+repository), ngspice 45, Yosys with read_slang, Magic 8.3 (the drawn cores), OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME` (the control logic's flow), Icarus Verilog 13 (the model
+and the logic's benches), tclsh 8.6 with tcllib 2.0, the SKY130 kit under `$PDK_ROOT` (sky130A)
+and gnuplot for the plots.
 
 ```
 make              # full-IP impulse response at the typical corner, plot in doc/ir10k_tt.png
 make layout       # the five drawn cores (Magic), build/layout/sgc_core1..5.gds
 make test         # tcltest, the logic netlist check, the layouts, then signoff run on every configuration
+make ctrl-flow    # the control logic through the stock OpenROAD flow, build/ctrl_flow
 make crossings    # each block's shortest bench at the crossings of the ranges, doc/crossings.md
 make ir-mismatch  # ir10k over 8 fixed mismatch seeds at tt, doc/mismatch.md
+make model-yield  # the model's IR-error yield over 1000 draws a pulse phase at tt, doc/model_yield.md
 ```
 
-The last two are records, not part of CI.
+The last three are records, not part of CI. `make` runs ir10k at tt, the twin and then the pulse
+run, each a 70-period transient of the whole IP on one ngspice thread: about an hour on this
+machine with the extracted cores. `signoff sim` exits 1 when a row is missed as well as when a
+run fails, so `make` draws the plot whenever the run printed its IR error, and stops otherwise.
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages it uses first). A single bench
 at one corner runs with `signoff sim signoff/bielet.toml BENCH --corner tt`.
@@ -155,7 +162,7 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | iref | bias | I_u = 40 nA drawn out of the pin |
 | iin | analog in | sensor current, into the pin |
 | clk | in | 8 fs, 16 to 80 kHz |
-| rst_n | in | asynchronous reset, active low: clears every hold pair and resets the exchange bits |
+| rst_n | in | asynchronous reset, active low: clears every hold pair and resets the exchange bits; must stay low for at least 400 us after vdd reaches 1.62 V, while the bias bank settles |
 | en | in | low clears every hold pair at once; must be low across any stop of `clk` and rise only after `clk` runs again |
 | trim_in[2:0], trim_out[2:0] | in | input and output gain, 0.9 + 0.025 code (code 4 = 1.000) |
 | wake_clr | in | level: the processor holds it high until `wake` falls; `wake` is cleared asynchronously |

@@ -381,3 +381,20 @@ Cause: one clkbuf_1 drives the clock pins of all 17 flops; at ss_cold its edge a
 extracted cores, extracted_ip in signoff/pending). Fix, outside this branch (flow/synth.tcl):
 clkbuf_4 as the buffer that drives the flops. Its edge at the flops takes 0.11 ns; the same deck at
 ss_cold then met every check (ngspice on signoff's deck with that netlist, scratch).
+
+## Power-up with rst_n released by the supply
+Seen: powerup with the cores extracted and rst_n rising with the supply ramp settled at 1400 / 700 /
+100 us at tt / ss_cold / ff_hot (signoff sim of 990ce01, 2026-12-23; 300 / 100 / 200 us on the
+schematic cores of 97765a7). A run with the comparator's nodes saved (tt) showed the filter's
+output at +47 nA from the first period, held there for five periods and back through the +8 nA
+threshold in period 13; the comparator stayed high all that time and released inside slot 3 of
+period 13, which drew 2.8 pC more than that slot's usual 21 pC, 2.3% of the period's charge. The
+schematic cores in the same run went from +47 nA to -46 nA over 15 periods (600 us at tt).
+Cause: released with the supply, the clear opens while the bank's lines are still settling, so
+the states start saturated and the filter's slowest mode (27 samples a decade) carries the start
+for 1 to 2 ms; where the comparator's last crossing falls decides the figure.
+Fix: rst_n must stay low for 400 us after the supply reaches its range (README, ports), as ir10k
+and scale already hold it; powerup releases it there and settles at 400 / 500 / 400 us on the
+extracted cores (signoff sim of a scratch copy of the deck, 2026-12-23). A clear held by the IP
+itself until the bank is up would lift the requirement: listed in signoff/pending
+(powerup_clear_on_bias).
