@@ -13,6 +13,8 @@ namespace eval model {
     variable unit_na 40.0
     # ir10k's pulse, 0.4 I_u
     variable pulse_na 16.0
+    # benches the parameters come from
+    variable blocks {pedestal droop gain loop4 taps}
 }
 
 # every "name = value" line of a log (ngspice's meas and echo lines) as name -> values in order
@@ -348,21 +350,54 @@ proc model::check_log {log where} {
     }
 }
 
-# parameters from the block benches' logs (figure dicts by bench, taps' ratios), the model at one
-# pulse phase, and its figures as "name = number" lines; transistors: the full IP's response
-# over k = 1..compare, or {} for none; with a cell_noise log, the dynamic range estimate
-proc model::report {logs ratios dir phase samples compare transistors} {
-    set counts [abc::counts]
+# signoff variables, in order; unset or empty fails
+proc model::environment {names} {
+    lmap name $names {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "$name is not set"
+        }
+        set ::env($name)
+    }
+}
+
+# decks benches/NAME.sp, taps among them: {figures by bench, taps' ratios}
+proc model::run_blocks {benches work header netlist root} {
+    set logs {}
+    foreach bench $benches {
+        set dir [file join $work $bench]
+        file delete -force $dir
+        set text [deck [file join $root benches $bench.sp] $header $netlist $root]
+        dict set logs $bench [figures [ngspice $dir $text]]
+    }
+    list $logs [meas::read_timing [file join $work taps ratios.txt]]
+}
+
+# the model at one pulse phase: parameters, first twin and pulse pair, impulse response
+proc model::run {logs ratios dir phase samples} {
     variable pulse_na
     set parameters [parameters [dict get $logs pedestal] [dict get $logs droop] \
-        [dict get $logs gain] [dict get $logs loop4] $ratios $counts]
+        [dict get $logs gain] [dict get $logs loop4] $ratios [abc::counts]]
     file mkdir $dir
     set params [file join $dir model.par]
     write $params [block_text $parameters]
-    set pairs [responses [simulate [compile $dir $phase $samples] $params] $samples]
-    set response [impulse [lindex $pairs 0] $pulse_na]
+    set pair [lindex [responses [simulate [compile $dir $phase $samples] $params] $samples] 0]
+    dict create parameters $parameters pair $pair response [impulse $pair $pulse_na]
+}
+
+# model_blocks' figure, no fitted gain
+proc model::blocks_report {logs ratios dir phase samples} {
+    format "ir_pct = %.4g\n" [ir_error [dict get [run $logs $ratios $dir $phase $samples] response]]
+}
+
+# the model's figures as "name = number" lines; transistors: the full IP's response
+# over k = 1..compare, or {} for none; with a cell_noise log, the dynamic range estimate
+proc model::report {logs ratios dir phase samples compare transistors} {
+    set counts [abc::counts]
+    set model [run $logs $ratios $dir $phase $samples]
+    set parameters [dict get $model parameters]
+    set response [dict get $model response]
     lassign [peak [lrange $response 0 $compare-1]] value k
-    set idle [idle [lindex $pairs 0 0]]
+    set idle [idle [lindex [dict get $model pair] 0]]
 
     # k, h, model, transistors (? past compare) for doc/model_plot.gp
     set h [abc::impulse [llength $response]]
