@@ -64,6 +64,30 @@ noise from .noise with S1 closed (benches/cell_noise.sp), referred to the cell's
 transimpedance, ten independent cells propagated through the counted ladder to the output, against
 the peak output of a pulse that takes the largest state to half its cell bias.
 
+The model_blocks bench (model/model_blocks.tcl, a signoff command) runs only the block benches the
+parameters come from (pedestal, droop, gain, loop4, taps) through the run's header and netlist,
+then the model at ir10k's pulse phase, and prints its IR error against h over k = 1 to 60 with no
+fitted gain (ir_pct; row model_ir, 8% at every corner). It has no full-IP run, so it is the
+short bench for a planted fault in a block: tests/faults/tdn3_tail_count.patch draws core 3's dn
+tail with eight units instead of seven.
+
+| corner | ir_pct | ir_pct, tdn3_tail_count planted | taps.worst_pct, planted (dn3) |
+|---|---|---|---|
+| tt | 3.013 | 15.19 | 12.87 |
+| ss_cold | 1.115 | 15.49 | 12.53 |
+| ff_hot | 4.091 | 15.30 | 13.35 |
+
+`signoff sim signoff/bielet.toml model_blocks --corner tt,ss_cold,ff_hot -j 2` on the extracted
+cores (1087 CPU-s user for the three corners with the extraction, about 6 minutes of wall time a
+corner, of which taps about 4), and the same in a copy with the patch applied (1238 CPU-s). The
+planted tap column is `signoff sim signoff/bielet.toml taps --corner tt,ss_cold,ff_hot -j 2` in
+that copy (row tap_gains missed at every corner; 791 CPU-s). dn3 reads 12.5 to 13.4% high, under
+the 14.3% of 8/7; its pair is drawn for seven units and runs denser (not split further). In
+model_blocks' own block logs the patch leaves droop, gain and loop4 unchanged and moves pedestal
+by at most 0.022% of cell bias. At ss_cold the
+model reads 1.1% where ir10k reads 6.88% (README): no block bench sees the ss_cold loss (iocell in
+signoff/pending), so model_ir does not stand in for ir_error.
+
 ctrl_tb (benches/ctrl_tb.sv, run by benches/ctrl_tb.tcl) runs rtl/bielet_ctrl.sv around
 bielet_model at fs = 10 kHz in Icarus and prints one line a check and the failures.
 
