@@ -86,7 +86,9 @@ the 14.3% of 8/7; its pair is drawn for seven units and runs denser (not split f
 model_blocks' own block logs the patch leaves droop, gain and loop4 unchanged and moves pedestal
 by at most 0.022% of cell bias. At ss_cold the
 model reads 1.1% where ir10k reads 6.88% (README): no block bench sees the ss_cold loss (iocell in
-signoff/pending), so model_ir does not stand in for ir_error.
+signoff/pending), so model_ir does not stand in for ir_error. The model bench, on the same
+runner of block benches, gives the same 3.013% at tt (`signoff sim signoff/bielet.toml model
+--corner tt`, extracted cores, 1457 CPU-s), with peak_err_pct 1.082.
 
 ctrl_tb (benches/ctrl_tb.sv, run by benches/ctrl_tb.tcl) runs rtl/bielet_ctrl.sv around
 bielet_model at fs = 10 kHz in Icarus and prints one line a check and the failures.
