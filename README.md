@@ -26,8 +26,11 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 Schematic figures, before trim at mid-scale code 4, bias from the bank and logic from its kit-cell
 netlist in every full-IP bench. The five integrator cores are drawn (layout/sgc_core.tcl, below) and
 pass DRC, LVS and core_pedestal extracted in `signoff run signoff/core.toml`, but the full-IP and
-block benches of bielet.toml still simulate their schematics (`extracted_ip` in signoff/pending:
-on the extractions the logic lost a slot after reset; doc/failures.md). Every figure in the table
+block benches of bielet.toml still simulate their schematics (`extracted_ip` in signoff/pending).
+With the logic's output lines buffered, the whole IP on the extracted cores keeps every slot at
+the three corners, but its IR error is 4.37 / 10.14 / 4.74% at tt / ss_cold / ff_hot (signoff sim
+ir10k of 990ce01, 2026-12-23; doc/failures.md). The datasheet, with the extracted figures, the
+control interface's timing and the error budget, is [doc/datasheet.md](doc/datasheet.md). Every figure in the table
 is from one run: `signoff run signoff/bielet.toml` on 97765a7, started at 20:19 UTC on 2026-12-22
 (SIGNOFF OPEN, only rows of signoff/pending open); the full-IP decks run the twin as a second
 transient of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending`
