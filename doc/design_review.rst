@@ -304,8 +304,9 @@ Review of the second landing (R20 to R31)
      - serious
      - Traced on node waveforms to the integration (the trapezoidal rule's ringing on the flops'
        nodes with a half-nanosecond step across b's D; Gear-2 and trtol = 1 kept every slot;
-       the real margin is 1.6 ns). Every output line now has its own buf_4 and the full-IP
-       decks run xmu 0.49.
+       the real margin is 1.6 ns). Every output line now has its own buf_4, a clkbuf_4 drives
+       the flops' clocks, and the full-IP decks run xmu 0.49. On the extracted cores the whole
+       IP then keeps every slot at the three corners (signoff sim ir10k of 990ce01).
      - ``ctrl_slots`` and ``ctrl_exchange`` (ctrl_phases with the lines' switch gates, every
        corner); ir10k, scale and powerup check p2 at every read instant, on the extracted
        cores; doc/failures.md.

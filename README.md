@@ -181,6 +181,13 @@ the start of slot 4. ex1 turns with ch_in and ex2 with ch_out, in odd periods on
 the first after reset), so each cell keeps its roles for two periods and mem2 exchanges one
 sample before mem1. Slot 0 starts on the second rising `clk` edge after rst_n and en are high.
 
+`cmp` comes from the continuous wake comparator and passes two flops clocked by `clk`: the value
+it had at the end of slot 3 (the read) reaches the decision on the edge that ends slot 5, where a
+high sets `wake`. For 128 periods after rst_n or en rises the decision is masked, so the filter's
+settling after a clear cannot wake the core; en low reloads the mask. Every output line (phases,
+their complements, exchange, chop, clear, wake) is driven by its own buf_4, so the state flops
+carry only the logic's own load, and a clkbuf_4 drives the flops' clocks.
+
 ## Verification
 
 Benches are plain ngspice decks in `benches/`; figures they cannot print directly come from the

@@ -359,7 +359,9 @@ still 0.15 ns, and the complements come from matched buffers (p1 against p1b 0.0
 also run the trapezoidal rule with xmu 0.49, which damps the ringing (every slot kept, 11,082
 points). ctrl_phases now loads each line with the switch gates it drives in the ladder (kit
 devices, channels at vcm) and the 60 fF wire estimate, and keeps every slot at tt, ss_cold,
-ff_hot and at fs and sf at 1.62 V and 70 C (signoff sim, 2026-12-23). The logic draws 24.4 nA
+ff_hot and at fs and sf at 1.62 V and 70 C (signoff sim, 2026-12-23); with the synchroniser, the
+mask and the clkbuf_4 added (a9bde42) it keeps them at the six crossings of make crossings and at
+fs and sf at 1.62 V and 70 C (signoff sim of a scratch configuration with those corners). The logic draws 24.4 nA
 from the supply in ctrl_phases at tt against 21.3 nA unbuffered.
 
 ## Reset bench: every output x under a reset held from power-up
