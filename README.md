@@ -30,27 +30,31 @@ block benches of bielet.toml still simulate their schematics (`extracted_ip` in 
 With the logic's output lines buffered, the whole IP on the extracted cores keeps every slot at
 the three corners, but its IR error is 4.37 / 10.14 / 4.74% at tt / ss_cold / ff_hot (signoff sim
 ir10k of 990ce01, 2026-12-23; doc/failures.md). The datasheet, with the extracted figures, the
-control interface's timing and the error budget, is [doc/datasheet.md](doc/datasheet.md). Every figure in the table
-is from one run: `signoff run signoff/bielet.toml` on 97765a7, started at 20:19 UTC on 2026-12-22
-(SIGNOFF OPEN, only rows of signoff/pending open); the full-IP decks run the twin as a second
-transient of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending`
-with their reasons. The crossings of the ranges are in doc/crossings.md (`make crossings` on
-48164f7: every block meets its rows), and IR error over eight mismatch draws in doc/mismatch.md
-(5.1 to 12.2% at tt, unmet: `ir_mismatch` in signoff/pending).
+control interface's timing and the error budget, is [doc/datasheet.md](doc/datasheet.md).
+
+Every figure in the table is from one run: `.ci/run` (`make test`) on a clean clone of a9bde42,
+started at 05:21 UTC on 2026-12-23, whose `signoff run signoff/bielet.toml` missed three rows:
+loop_gain_typ and model_agreement, listed in signoff/pending, and idle_peak at ff_hot (0.1029
+I_u), which the commit after it lists again. The full-IP decks run the twin as a second transient
+of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending` with their
+reasons. The crossings of the ranges are in doc/crossings.md (`make crossings` on 48164f7: every
+block meets its rows; ctrl_phases on the final netlist at every crossing, doc/failures.md), and IR
+error over eight mismatch draws in doc/mismatch.md (5.1 to 12.2% at tt, unmet: `ir_mismatch` in
+signoff/pending), beside the model's yield in doc/model_yield.md.
 
 ![impulse response at tt](doc/ir10k_tt.png)
 
-The plot is ir10k at tt from the same run (IR error 1.44%) against C (I+A)^(k-1) B, made from
-that run's ir10k.txt by meas/plot_ir.tcl and doc/ir_plot.gp (the steps of `make`).
+The plot is ir10k at tt from the run of 97765a7 (IR error 1.44%) against C (I+A)^(k-1) B, made
+by meas/plot_ir.tcl and doc/ir_plot.gp (the steps of `make`).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 1.44 | 6.88 | 1.71 |
-| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.95 | 2.62 | 3.30 |
+| IR error at 10 kHz, NRMS, % | 4 at tt, 8 at every corner | 1.12 | 6.82 | 1.63 |
+| power at 10 kHz, uW | 7 at tt (stretch 3) | 2.87 | 2.67 | 3.54 |
 | comparator high around the peak, read instants of 5 | at least 1 | 5 | 4 | 4 |
 | comparator high on the idle twin, read instants of 60 | 0 | 0 | 0 | 0 |
-| idle twin: largest, DC, fs/2, I_u (own rows) | 0.1, 0.05, 0.05 | 0.123 (unmet), 0.010, 0.013 | 0.092, 0.003, 0.003 | 0.109 (unmet), 0.004, 0.004 |
-| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.982 at 27 C, 4.914 at 70 C | | |
+| idle twin: largest, DC, fs/2, I_u (own rows) | 0.1, 0.05, 0.05 | 0.088, 0.009, 0.001 | 0.089, 0.010, 0.001 | 0.103 (unmet), 0.011, 0.001 |
+| peak-time ratio, 2 and 10 kHz | 4.75 to 5.25 at tt | 4.966 at 27 C, 4.963 at 70 C | | |
 | pedestal, % of cell bias, at -0.5, 0, +0.5 | 1 | 0.032, 0.026, 0.017 | 0.142, 0.257, 0.290 | 0.032, 0.041, 0.018 |
 | droop over 250 us at 2 kHz, 70 C, % | 2 | 0.28 | 0.19 | 0.44 |
 | memory-cell gain sigma over mean, 30 seeds, % | 2 | 1.00 | | |
@@ -60,9 +64,14 @@ that run's ir10k.txt by meas/plot_ir.tcl and doc/ir_plot.gp (the steps of `make`
 | summing-node error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.002 | 0.003 | 0.002 |
 | loop phase margin, S1 open and closed, deg | 60 | 78.7, 71.6 | 78.6, 72.1 | 79.8, 71.6 |
 | vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.005, 0.009 | 0.091, 0.008 | 0.002, 0.017 |
-| power-up settling, us | 1000 | 300 | 100 | 200 |
-| logic slot, exchange, start, wake, enable errors | 0 | 0 | 0 | 0 |
-| drawn cores (extracted; `signoff run signoff/core.toml` on 1fd25a0's tree, 16:14 UTC, SIGNOFF PASS; cores, layout and core.toml unchanged since): DRC errors, LVS, core_pedestal % | 0, match, 1 | 0, 5 of 5 match, 0.030 to 0.405 over the corners (0.405 at ss_cold) | | |
+| power-up settling, rst_n low 400 us after the ramp, us | 1000 | 500 | 500 | 200 |
+| model against transistors, impulse peak, % | 5 | 0.82 | 6.13 (unmet) | 1.29 |
+| model from the block benches alone, IR error against h, % (own row 8) | | 2.99 | 1.04 | 4.12 |
+| dynamic range on the model, dB (stretch 40; noise an estimate from .noise) | | 23.9 | 25.0 | 23.2 |
+| logic slot, exchange, start, wake, synchroniser, enable errors; mask, read, clear errors | 0 | 0 | 0 | 0 |
+| logic bench around the model (Icarus): failed checks of 13; outputs unknown after reset of 117 | 0 | 0; 0 | | |
+| control logic, stock OpenROAD flow (sky130hd, 5% derate): route violations; setup and hold slack at slow, at fast, ns | 0, at least 0 | 0; 9.14, 0.85; 9.73, 0.23 | | |
+| drawn cores (extracted; `signoff run signoff/core.toml` on the clean clone of a9bde42, 06:44 UTC 2026-12-23, SIGNOFF PASS): DRC errors, LVS, core_pedestal % | 0, match, 1 | 0, 5 of 5 match, 0.256 worst | 0.405 worst | 0.098 worst |
 
 Only the last line of `signoff run` decides: **only SIGNOFF PASS is signed off**. Every row not
 met, and every part not built yet, is listed in `signoff/pending` with its reason; CI prints that
@@ -154,7 +163,7 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
 | bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm (moderate-inversion replica, ~0.45 V) and vcn replicas, start-up |
 | wake comparator | ip/wake_cmp.spice | summing-node input, two-sided threshold of 0.2 I_u, current-starved decision, keepers that snap its switch nodes to vdd (no through-current in the output gate) |
-| control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, exchange and chop bits, clear, sticky wake |
+| control | rtl/bielet_ctrl.sv, ip/bielet_ctrl.spice | 8-slot sequencer, phases, exchange and chop bits, clear, two-flop cmp synchroniser, 128-period wake mask, sticky wake, a buf_4 on every output |
 | top | ip/bielet.spice | ladder, bank, comparator and the control logic as kit standard cells |
 
 ### Ports of the top level
@@ -166,10 +175,10 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | iin | analog in | sensor current, into the pin |
 | clk | in | 8 fs, 16 to 80 kHz |
 | rst_n | in | asynchronous reset, active low: clears every hold pair and resets the exchange bits; must stay low for at least 400 us after vdd reaches 1.62 V, while the bias bank settles |
-| en | in | low clears every hold pair at once; must be low across any stop of `clk` and rise only after `clk` runs again |
+| en | in | low clears every hold pair at once and reloads the wake mask; must be low across any stop of `clk` and rise only after `clk` runs again |
 | trim_in[2:0], trim_out[2:0] | in | input and output gain, 0.9 + 0.025 code (code 4 = 1.000) |
 | wake_clr | in | level: the processor holds it high until `wake` falls; `wake` is cleared asynchronously |
-| wake | out | sticky; set when the comparator fires at the end of slot 3 |
+| wake | out | sticky; set on the edge that ends slot 5 when the comparator was high at the end of slot 3; never in the 128 periods after reset or en |
 | yo, yi | analog | filter output current and comparator input, joined where the IP is placed |
 
 ### Timing
