@@ -11,25 +11,28 @@ rclk clk_source clk 10k
 vrst rst_source 0 pwl(0 0 120u 0 120.05u {vdd})
 rrst rst_source rst_n 10k
 
-* mid(k, s) = 140.625u + k 100u + (s + 0.5) 12.5u: mid-slot s of period k; every level changes there
-* en low from mid(132, 2) to mid(132, 4): slot 0 of the new period 0 at 13415.625 us
-ven en_source 0 pwl(0 0 100u {vdd} 13371.875u {vdd} 13371.925u 0 13396.875u 0 13396.925u {vdd})
+* q(k, s) = 140.625u + k 100u + (s + 0.25) 12.5u: a quarter into slot s of period k, clk high
+* hazard: cmp, en and wake_clr change only there. Changed on the falling clk edge (mid-slot),
+* ngspice flipped the synchroniser's flops as on a rising edge (1 to 5 of 40 changes, three step
+* settings); at a quarter or three quarters of a slot, none
+* en low from q(132, 2) to q(132, 4): slot 0 of the new period 0 at 13415.625 us
+ven en_source 0 pwl(0 0 100u {vdd} 13368.750u {vdd} 13368.800u 0 13393.750u 0 13393.800u {vdd})
 ren en_source en 10k
-* cmp high across every read of periods 0 to 127 (mid(0, 3) to mid(127, 4)); across the read of
-* period 128 only (mid 3 to mid 4); across the ends of slots 1, 2 and 4, 5 of period 129 but not
-* the read; across the reads of periods 130 and 131 (mid(130, 3) to mid(131, 4)); from mid(132, 3)
+* cmp high across every read of periods 0 to 127 (q(0, 3) to q(127, 4)); across the read of
+* period 128 only (q 3 to q 4); across the ends of slots 1, 2 and 4, 5 of period 129 but not
+* the read; across the reads of periods 130 and 131 (q(130, 3) to q(131, 4)); from q(132, 3)
 * on, across the reads of the new periods 0 to 2 after en
-vcmp cmp_source 0 pwl(0 0 184.375u 0 184.425u {vdd} 12896.875u {vdd} 12896.925u 0
-+ 12984.375u 0 12984.425u {vdd} 12996.875u {vdd} 12996.925u 0
-+ 13059.375u 0 13059.425u {vdd} 13084.375u {vdd} 13084.425u 0
-+ 13096.875u 0 13096.925u {vdd} 13121.875u {vdd} 13121.925u 0
-+ 13184.375u 0 13184.425u {vdd} 13296.875u {vdd} 13296.925u 0
-+ 13384.375u 0 13384.425u {vdd})
+vcmp cmp_source 0 pwl(0 0 181.250u 0 181.300u {vdd} 12893.750u {vdd} 12893.800u 0
++ 12981.250u 0 12981.300u {vdd} 12993.750u {vdd} 12993.800u 0
++ 13056.250u 0 13056.300u {vdd} 13081.250u {vdd} 13081.300u 0
++ 13093.750u 0 13093.800u {vdd} 13118.750u {vdd} 13118.800u 0
++ 13181.250u 0 13181.300u {vdd} 13293.750u {vdd} 13293.800u 0
++ 13381.250u 0 13381.300u {vdd})
 rcmp cmp_source cmp 10k
-* wake_clr from mid(128, 7) to mid(129, 0), mid(130, 7) to mid(131, 1) (cmp still high), mid(131, 7) to mid(132, 0)
-vclr wake_clr_source 0 pwl(0 0 13034.375u 0 13034.425u {vdd} 13046.875u {vdd} 13046.925u 0
-+ 13234.375u 0 13234.425u {vdd} 13259.375u {vdd} 13259.425u 0
-+ 13334.375u 0 13334.425u {vdd} 13346.875u {vdd} 13346.925u 0)
+* wake_clr from q(128, 7) to q(129, 0), q(130, 7) to q(131, 1) (cmp still high), q(131, 7) to q(132, 0)
+vclr wake_clr_source 0 pwl(0 0 13031.250u 0 13031.300u {vdd} 13043.750u {vdd} 13043.800u 0
++ 13231.250u 0 13231.300u {vdd} 13256.250u {vdd} 13256.300u 0
++ 13331.250u 0 13331.300u {vdd} 13343.750u {vdd} 13343.800u 0)
 rclr wake_clr_source wake_clr 10k
 
 xctrl clk rst_n en cmp wake_clr p1 p1b p2 p2b ex1 ex1b ex2 ex2b clr clrb ch_in ch_out wake vdd vss
@@ -62,27 +65,27 @@ let tper = 100u
 let tslot = 12.5u
 let t0new = 13415.625u
 * levels at the read of period 128
-let k = floor((t0 + 128 * tper + 3.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 3.75 * tslot) / tstep + 0.5)
 let high = 0.8 * v(vdd)[k]
 let low = 0.2 * v(vdd)[k]
 
-* mask: wake low after the masked decisions (mid-slot 6) of periods 0, 1, 2, 63, 64, 126, 127
+* mask: wake low after the masked decisions (slot 6) of periods 0, 1, 2, 63, 64, 126, 127
 * and of the new periods 0 to 2 after en; set by the first read outside it, period 128
 let mask_errors = 0
 compose masked values 0 1 2 63 64 126 127
 let i = 0
 while i lt length(masked)
-  let k = floor((t0 + masked[i] * tper + 6.5 * tslot) / tstep + 0.5)
+  let k = floor((t0 + masked[i] * tper + 6.75 * tslot) / tstep + 0.5)
   let mask_errors = mask_errors + (v(wake)[k] gt low)
   let i = i + 1
 end
 let i = 0
 while i lt 3
-  let k = floor((t0new + i * tper + 6.5 * tslot) / tstep + 0.5)
+  let k = floor((t0new + i * tper + 6.75 * tslot) / tstep + 0.5)
   let mask_errors = mask_errors + (v(wake)[k] gt low)
   let i = i + 1
 end
-let k = floor((t0 + 128 * tper + 6.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 6.75 * tslot) / tstep + 0.5)
 let mask_errors = mask_errors + (v(wake)[k] lt high)
 echo "mask_errors = $&mask_errors"
 
@@ -90,38 +93,38 @@ echo "mask_errors = $&mask_errors"
 * cmp high at the ends of slots 1, 2, 4 and 5 of period 129, low at the read, sets nothing
 let read_errors = 0
 * the bench's instants against the logic: p2 rises on the edge that ends slot 3 (the read)
-let k = floor((t0 + 128 * tper + 3.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 3.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(p2)[k] gt low)
-let k = floor((t0 + 128 * tper + 4.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 4.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(p2)[k] lt high)
-let k = floor((t0new + 4.5 * tslot) / tstep + 0.5)
+let k = floor((t0new + 4.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(p2)[k] lt high)
-let k = floor((t0 + 128 * tper + 5.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 5.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 129 * tper + 7.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 129 * tper + 7.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 130 * tper + 2.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 130 * tper + 2.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 130 * tper + 5.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 130 * tper + 5.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 130 * tper + 6.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 130 * tper + 6.75 * tslot) / tstep + 0.5)
 let read_errors = read_errors + (v(wake)[k] lt high)
 echo "read_errors = $&read_errors"
 
 * wake_clr: clears at once (2 us after it rises, between edges); with cmp still high at the
 * read, wake sets again on the first decision after wake_clr falls (period 131)
 let clear_errors = 0
-let k = floor((t0 + 128 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let k = floor((t0 + 128 * tper + 7.25 * tslot + 2u) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 130 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let k = floor((t0 + 130 * tper + 7.25 * tslot + 2u) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 131 * tper + 2.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 131 * tper + 2.75 * tslot) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 131 * tper + 6.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 131 * tper + 6.75 * tslot) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] lt high)
-let k = floor((t0 + 131 * tper + 7.5 * tslot + 2u) / tstep + 0.5)
+let k = floor((t0 + 131 * tper + 7.25 * tslot + 2u) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] gt low)
-let k = floor((t0 + 132 * tper + 1.5 * tslot) / tstep + 0.5)
+let k = floor((t0 + 132 * tper + 1.75 * tslot) / tstep + 0.5)
 let clear_errors = clear_errors + (v(wake)[k] gt low)
 echo "clear_errors = $&clear_errors"
 .endc

@@ -20,10 +20,11 @@ rrst rst_source rst_n 10k
 ven en_source 0 pwl(0 0 100u {vdd} 735u {vdd} 735.05u 0)
 ren en_source en 10k
 * cmp high across the end of slot 2 and across the end of slot 4 of period 0, across the end of
-* slot 3 of period 1 (a read): all inside the 128-period mask, so no wake
-vcmp cmp_source 0 pwl(0 0 171.875u 0 171.925u {vdd} 187.5u {vdd} 187.55u 0
+* slot 3 of period 1 (a read): all inside the 128-period mask, so no wake. Its edges keep off the
+* falling clk edges (mid-slot), where ngspice flipped the synchroniser's flops (benches/ctrl_mask.sp)
+vcmp cmp_source 0 pwl(0 0 168.75u 0 168.8u {vdd} 187.5u {vdd} 187.55u 0
 + 193.75u 0 193.8u {vdd} 215u {vdd} 215.05u 0
-+ 284.375u 0 284.425u {vdd} 296.875u {vdd} 296.925u 0)
++ 281.25u 0 281.3u {vdd} 293.75u {vdd} 293.8u 0)
 rcmp cmp_source cmp 10k
 vclr wake_clr_source 0 pwl(0 0 360u 0 360.05u {vdd} 370u {vdd} 370.05u 0)
 rclr wake_clr_source wake_clr 10k

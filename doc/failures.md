@@ -400,3 +400,13 @@ and scale already hold it; powerup releases it there and settles at 400 / 500 / 
 extracted cores (signoff sim of a scratch copy of the deck, 2026-12-23). A clear held by the IP
 itself until the bank is up would lift the requirement: listed in signoff/pending
 (powerup_clear_on_bias).
+
+## Synchroniser flops flipped on a falling clk edge in ngspice
+Seen: ctrl_mask at tt on a netlist with clkbuf_4 driving the flops gave mask_errors 1 and
+clear_errors 1 (signoff sim, 2026-12-23): when cmp fell on a falling clk edge (mid-slot), sync1
+and sync2 both changed 25 ns later, as on a rising edge, and wake missed the reads of periods 128
+and 131. A scratch deck with cmp changing on 40 falling edges gave 1 to 5 such flips for each of
+three step settings (largest step 2.5 or 0.5 us, trtol 1), and none with cmp changing a quarter or
+three quarters into a slot. A master-slave flop cannot take D 25 ns after its clock fell, so this
+is the simulation, not the circuit. Fix: the logic decks change cmp, en and wake_clr only a
+quarter into a slot, while clk is high, and read levels three quarters into a slot.
