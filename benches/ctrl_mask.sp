@@ -1,4 +1,7 @@
 ctrl mask: 128-period wake mask, cmp read through the synchroniser, wake_clr and reload by en, bielet_ctrl at fs = 10 kHz
+* KLU: 9.3 CPU-minutes at tt (signoff sim, 2026-12-23) against about 20 a corner with the
+* sparse solver in the .ci/run of a9bde42
+.options klu
 vdd vdd 0 pwl(0 0 100u {vdd})
 vss vss 0 0
 
