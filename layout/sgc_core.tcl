@@ -343,16 +343,45 @@ proc mem {cell g} {
         }
     }
     lappend taken $xsp
-    # lower channel track order, bottom up
-    set LT {ta tb vdd vcn vcm xo yo xp xn yp yn in out vss0 bp vss1 bn vss2 hp vss3 hn vss4}
+    # lower channel track order, bottom up: every gate track (a hold node in the B role) and
+    # every summing-node track between grounded tracks; next to `in`, yn took 3 fF and moved
+    # the held state 0.7% while the other cell sampled (doc/failures.md)
+    set LT {ta tb vdd vcn vcm vssa xo yo vssb xp vssc xn vssd yp vsse yn vssf in vssg out vss0
+        bp vss1 bn vss2 hp vss3 hn vss4}
     set y0 [expr {$yg + 0.9}]
     set i 0
     foreach n $LT { set YT($n) [expr {$y0 + 0.8 * $i}]; incr i }
     set ys [expr {$YT(vss4) + 2.4}]
     foreach n $LT { set ::MT($n) $YT($n) }
     set ::MXMIN $xmin
+    set xlast -100.0
+    # exchange switches: X's over X, Y's over Y, same order; D1 (p | in) and D2 (n | vcm) are off
+    # copies of A1 and A2, gates on their bodies, so that as B a pair's two gates each see one
+    # open switch to in and one to vcm
+    set s [expr {[gx nsw] + 0.6}]
+    foreach {pre ox} [list X 0 Y $xY] {
+        set l [string tolower $pre]
+        set x [expr {max($ox + 4.0, $xlast + 7.5)}]
+        # left net, right net: each gate net's switches in mirrored pairs, [n | in] [in | p],
+        # [p | vcm] [vcm | n], [p | bp] [bn | n]
+        set ga [expr {$pre eq "X" ? "exb" : "ex"}]
+        set gb [expr {$pre eq "X" ? "ex" : "exb"}]
+        foreach {nm d sn gn} [list ${pre}B3 ${l}o out $gb  ${pre}A3 ${l}o in $ga \
+                                   ${pre}A2 ${l}n in $ga  ${pre}D1 in ${l}p off \
+                                   ${pre}A1 ${l}p vcm $ga  ${pre}D2 vcm ${l}n off \
+                                   ${pre}B1 ${l}p bp $gb  ${pre}B2 bn ${l}n $gb] {
+            set x [freex $x [list -$s 0 $s] $taken]
+            lassign [sw XT$nm nsw $x $ys] pd ps pg pb
+            lappend P($d) $pd; lappend P($sn) $ps; lappend P(vss4) $pb
+            if {$gn eq "off"} { wire m3 [X $pg] [Y $pg] [X $pb] [Y $pb] 0.3 } else { lappend G($gn) $pg }
+            lappend taken [X $pd] $x [X $ps]
+            set xlast $x
+            set x [expr {$x + 7.5}]
+        }
+    }
     # caps and the mirrored S1 | CL | S2 group
-    set xc [expr {$xY + $W + 20.0}]
+    # the cap axis clear of the exchange row (the gm pins push its switches right)
+    set xc [expr {max($xY + $W + 20.0, $xlast + 2 * $s + 26.0)}]
     set ycc [expr {$yg - 10.3}]
     put CHP chold [expr {$xc - 9.9}] $ycc
     put CHN chold [expr {$xc + 9.9}] $ycc h
@@ -368,41 +397,32 @@ proc mem {cell g} {
     wire m4 [X [xf CHP 8.67 0]] [expr {$ycc + 9.8}] [X [xf CHN 8.67 0]] [expr {$ycc + 9.8}] 0.5
     v3 $xc [expr {$ycc + 9.8}]
     set P(vss0) [list [list $xc [expr {$ycc + 9.8}]]]
+    # D1 (hn | in) and D2 (vcm | hp): off copies of S1 and S2, gates on their bodies, so that hp
+    # and hn each see one open switch to in and one to vcm, mirror images about the axis; CLP
+    # and CLN tie the pair to vcm while clr is high
     foreach {inst dc dx n1 n2 ng nb} {
+        CLP nsw -21 vcm hp clr vss4
+        D2P psw -17 vcm hp off vdd  D2N nsw -13 vcm hp off vss4
         S1P psw -9 in hp phib vdd  S1N nsw -5 in hp phi vss4  CL nsw 0 hp hn clr vss4
-        S2N nsw 5 hn vcm phi vss4  S2P psw 9 hn vcm phib vdd } {
+        D1N nsw 5 hn in off vss4  D1P psw 9 hn in off vdd
+        S2N nsw 13 hn vcm phi vss4  S2P psw 17 hn vcm phib vdd
+        CLN nsw 21 hn vcm clr vss4 } {
         lassign [sw $inst $dc [expr {$xc + $dx}] $ys] d s gg b
-        lappend P($n1) $d; lappend P($n2) $s; lappend G($ng) $gg; lappend P($nb) $b
+        lappend P($n1) $d; lappend P($n2) $s; lappend P($nb) $b
+        if {$ng eq "off"} { wire m3 [X $gg] [Y $gg] [X $b] [Y $b] 0.3 } else { lappend G($ng) $gg }
         lappend taken [X $d] [X $s] [X $b]
     }
     foreach p $P(vss0) { lappend taken [X $p] }
     foreach p $P(hp) { lappend taken [X $p] }
     foreach p $P(hn) { lappend taken [X $p] }
-    # exchange switches: X's over X, Y's over Y, same order
-    set s [expr {[gx nsw] + 0.6}]
-    foreach {pre ox} [list X 0 Y $xY] {
-        set l [string tolower $pre]
-        set x [expr {$ox + 4.0}]
-        foreach {nm d sn gn} [list ${pre}A1 ${l}p vcm [expr {$pre eq "X" ? "exb" : "ex"}] \
-                                   ${pre}A2 ${l}n in [expr {$pre eq "X" ? "exb" : "ex"}] \
-                                   ${pre}A3 ${l}o in [expr {$pre eq "X" ? "exb" : "ex"}] \
-                                   ${pre}B1 ${l}p bp [expr {$pre eq "X" ? "ex" : "exb"}] \
-                                   ${pre}B2 ${l}n bn [expr {$pre eq "X" ? "ex" : "exb"}] \
-                                   ${pre}B3 ${l}o out [expr {$pre eq "X" ? "ex" : "exb"}]] {
-            set x [freex $x [list -$s 0 $s] $taken]
-            lassign [sw XT$nm nsw $x $ys] pd ps pg pb
-            lappend P($d) $pd; lappend P($sn) $ps; lappend G($gn) $pg; lappend P(vss4) $pb
-            lappend taken [X $pd] $x [X $ps]
-            set x [expr {$x + 7.5}]
-        }
-    }
     # lower channel nets; ports leave at the left edge
     foreach n $LT {
         if {![info exists P($n)]} { set P($n) {} }
         set port [expr {[string match vss* $n] ? $xsp : $xmin}]
         if {$n in {xp xn xo yp yn yo}} { set port "" }
         net $YT($n) $P($n) $port
-        if {[string match vss* $n]} { v2 $xsp $YT($n) }
+        # grounded tracks run the channel's whole length
+        if {[string match vss* $n]} { wire m2 $xsp $YT($n) [expr {$xc + 12}] $YT($n) 0.3; v2 $xsp $YT($n) }
         if {$port eq $xmin} { lab $n m2 $xmin $YT($n) }
     }
     # upper channel: grounded track first, then phase, clear and exchange lines
@@ -412,8 +432,8 @@ proc mem {cell g} {
         set yt [expr {$yu + 0.8 * $i}]; incr i
         if {$n eq "vss5"} { wire m2 $xsp $yt [expr {$xc + 12}] $yt 0.3; v2 $xsp $yt; set ytop $yt; continue }
         set ::MT($n) $yt
-        if {$n eq "clrb"} { wire m2 $xmin $yt [expr {$xc + 22.0}] $yt 0.3 } else { net $yt $G($n) $xmin }
-        if {$n eq "clr"} { wire m2 $xc $yt [expr {$xc + 22.0}] $yt 0.3 }
+        if {$n eq "clrb"} { wire m2 $xmin $yt [expr {$xc + 26.0}] $yt 0.3 } else { net $yt $G($n) $xmin }
+        if {$n eq "clr"} { wire m2 $xc $yt [expr {$xc + 26.0}] $yt 0.3 }
         lab $n m2 $xmin $yt
     }
     # vss: the two gm rails joined on m1, a spine at the left edge to every grounded track
@@ -425,7 +445,7 @@ proc mem {cell g} {
     set ::MT(rail) $yR
     set ::MTOP [expr {$ytop + 6 * 0.8 + 0.3}]
     set ::MBOT [expr {$yR - 0.4}]
-    set ::MXR [expr {$xc + 22.0}]
+    set ::MXR [expr {$xc + 26.0}]
     set ::MEMF($cell) [list $::MTOP $::MBOT $::MXMIN $::MXR [array get ::MT]]
     save $cell
 }

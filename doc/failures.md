@@ -410,3 +410,35 @@ three step settings (largest step 2.5 or 0.5 us, trtol 1), and none with cmp cha
 three quarters into a slot. A master-slave flop cannot take D 25 ns after its clock fell, so this
 is the simulation, not the circuit. Fix: the logic decks change cmp, en and wake_clr only a
 quarter into a slot, while clk is high, and read levels three quarters into a slot.
+
+## The extracted cores' loop loss
+Seen: on the five drawn cores extracted, ir10k read 4.37 / 10.14 / 4.74% at tt / ss_cold / ff_hot
+against 1.44 / 6.88 / 1.71% on the schematics (signoff sim of 990ce01). The response fell away from
+h over the first lobe (0.99 of h at k = 2 to 6, 0.97 at the peak, 0.93 to 0.95 in the trough at
+tt), alike at tt and ff_hot: a capacitive effect, not a speed one.
+Traced (2026-12-23, loop4 on each drawn core with its own bank lines, scratch decks run by
+signoff sim at tt): core 1 read 0.99602 a period extracted against 1.0012 on its schematic, core 3
+0.98902 against 0.99731, cores 2 and 4 within 0.0002 of theirs. Core 3's loss grew with the state
+(0.09, 0.16 and 0.83% a period below its schematic at 0.1, 0.25 and 0.5 I_u) and fell to 0.26% at
+a 5 kHz clock; with every extracted capacitance stripped its extraction read 0.99765. On node
+waveforms mem2's held pair moved by 0.42 mV (0.7% of the state) within 5 us of mem1 starting to
+sample, and stayed there, against 0.01 mV on the schematic: mem1's B output steps mem2's summing
+node n2 by 116 mV, and the extraction had 3.0 fF from n2 onto yn (the B pair's gate track, one
+0.8 um pitch from the summing-node track in the cell's channel) against 0.2 fF onto yp, and 1.5 fF
+onto hp through the open S1 against 0.6 fF onto hn (S2 faces vcm, which does not move). Stripping
+only the summing nodes' couplings to the hold nodes and B gates gave 1.0003 at 0.25 I_u. The
+channel's grounded tracks between hp, hn, bp and bn were drawn as single vias (a net with no pins),
+so the hold nodes had 12 to 14 fF to each other and no shield.
+Fix: every gate track and the summing-node tracks between grounded tracks that run the channel's
+length (yn to n2 0.48 fF); off copies of the A switches (p to in, n to vcm) and of S1 and S2 (hn to
+in, vcm to hp), each beside the switch it copies in a mirrored pair, so that every hold node and
+every B gate faces one open switch to in and one to vcm (hp and hn to the summing node then 2.0
+and 1.8 fF, a B gate and its partner 0.72 and 0.48 fF).
+With those copies' junctions a floating clear left the pair at 1.03 V at ss_cold, the first sample
+slewed 310 mV and pedestal at ss_cold read 2.1%: the clear now also ties the pair to vcm (0.58%).
+Core 3 at 0.25 I_u then read 0.99856 extracted against 0.99865 on its schematic, cores 1, 2 and 4
+0.99908, 0.99836 and 0.99856 against 0.99785, 0.99766 and 0.99773; core_pedestal on the five drawn
+cores 0.042% worst (0.405% before); DRC and LVS clean (signoff run signoff/core.toml, 2026-12-23).
+The loss that remains at large states (core 3 at 0.5 I_u: 0.98973 extracted against 0.99689) is the cell's
+slew in the direction that starves its load mirror; driven by the 0.4 I_u pulse, the counted system
+of design/abc.tcl keeps every state under 0.25 of its core's tail except core 1's first (0.46).
