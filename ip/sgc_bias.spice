@@ -112,32 +112,58 @@ Xtb_out_l1 m_tb_out iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=
 Xtb_out_l4 m_tb_out l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
 XCtb_out tb_out vpc m_tb_out vdd sky130_fd_pr__pfet_01v8_lvt w=89.47 l=0.5 ad=25.95 as=25.95 pd=179.5 ps=179.5
 
-* trim legs: leg -> cascode -> tb while its bit is high; a bit low opens the dump,
-* which pulls m_ below the cascode's gate and turns it off
+* trim legs: leg -> cascode -> tb while its bit is high. A bit low opens the dump, which
+* pulls m_ low, and lifts the cascode's gate from vpc to vdd. The gate must move too: at
+* ss_cold the tail sits ~0.33 V above vpc, so with its gate on vpc an off leg's cascode
+* conducts backwards from tb into the dump (3 nA of tb_in's 81 at code 4, doc/failures.md)
 * leg_in0: 0.025 x 16 = 2/5
 Xleg_in0 m_leg_in0 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
-XCleg_in0 tb_in vpc m_leg_in0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XCleg_in0 tb_in g_leg_in0 m_leg_in0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
 XDleg_in0 m_leg_in0 trim_in0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_in0 g_leg_in0 trim_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_in0 g_leg_in0 trim_in0b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_in0 trim_in0b trim_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_in0 trim_in0b trim_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg_in1: 4/5
 Xleg_in1 m_leg_in1 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
-XCleg_in1 tb_in vpc m_leg_in1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.62 l=0.5 ad=2.5 as=2.5 pd=17.82 ps=17.82
+XCleg_in1 tb_in g_leg_in1 m_leg_in1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.62 l=0.5 ad=2.5 as=2.5 pd=17.82 ps=17.82
 XDleg_in1 m_leg_in1 trim_in1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_in1 g_leg_in1 trim_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_in1 g_leg_in1 trim_in1b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_in1 trim_in1b trim_in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_in1 trim_in1b trim_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg_in2: 8/5
 Xleg_in2 m_leg_in2 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
-XCleg_in2 tb_in vpc m_leg_in2 vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
+XCleg_in2 tb_in g_leg_in2 m_leg_in2 vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
 XDleg_in2 m_leg_in2 trim_in2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_in2 g_leg_in2 trim_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_in2 g_leg_in2 trim_in2b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_in2 trim_in2b trim_in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_in2 trim_in2b trim_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg_out0: 1/4 (0.2375 wanted)
 Xleg_out0 m_leg_out0 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XCleg_out0 tb_out vpc m_leg_out0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XCleg_out0 tb_out g_leg_out0 m_leg_out0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
 XDleg_out0 m_leg_out0 trim_out0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_out0 g_leg_out0 trim_out0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_out0 g_leg_out0 trim_out0b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_out0 trim_out0b trim_out0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_out0 trim_out0b trim_out0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg_out1: 2/4 (0.475)
 Xleg_out1 m_leg_out1 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
-XCleg_out1 tb_out vpc m_leg_out1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
+XCleg_out1 tb_out g_leg_out1 m_leg_out1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
 XDleg_out1 m_leg_out1 trim_out1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_out1 g_leg_out1 trim_out1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_out1 g_leg_out1 trim_out1b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_out1 trim_out1b trim_out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_out1 trim_out1b trim_out1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * leg_out2: 1 (0.95)
 Xleg_out2 m_leg_out2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XCleg_out2 tb_out vpc m_leg_out2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.72 l=0.5 ad=3.109 as=3.109 pd=22.02 ps=22.02
+XCleg_out2 tb_out g_leg_out2 m_leg_out2 vdd sky130_fd_pr__pfet_01v8_lvt w=10.72 l=0.5 ad=3.109 as=3.109 pd=22.02 ps=22.02
 XDleg_out2 m_leg_out2 trim_out2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSleg_out2 g_leg_out2 trim_out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPleg_out2 g_leg_out2 trim_out2b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XNinv_out2 trim_out2b trim_out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPinv_out2 trim_out2b trim_out2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * core references, sinks: the core's whole current, m units of I0 on n1
 Xiu1 m_iu1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=7 m=7

@@ -400,3 +400,23 @@ and scale already hold it; powerup releases it there and settles at 400 / 500 / 
 extracted cores (signoff sim of a scratch copy of the deck, 2026-12-23). A clear held by the IP
 itself until the bank is up would lift the requirement: listed in signoff/pending
 (powerup_clear_on_bias).
+
+## In-cell and out-cell gains 2.6% and 4.0% low at ss_cold
+Seen: the iocell bench at ss_cold (signoff sim, 2026-12-23) read the in-cell's gain at 0.9735 and
+the out-cell's at 1.6587 against 1 and 19/11 at mid-scale code, -2.65% and -3.97%, with each trim
+step between 2.1 and 3.6% of gain instead of 2.5%; tt and ff_hot read -0.15% and -0.37%. Together
+they make a response 0.935 of h, the flat gain that ir10k shows at ss_cold. The same deck with 0 V
+probes on the four tails (scratch) put tb_in at 78.08 nA against ta_in's 81.07 (ratio 0.9631) and
+tb_out at 45.29 nA against ta_out's 27.87 (1.6252, -5.9%), while at code 7, every leg on, both
+ratios held their counts within 0.4%; at tt and ff_hot every code held within 0.02% (tb_in) and
+the out legs' quarter-unit grid (tb_out).
+Cause: an off trim leg's cascode kept its gate on vpc. At ss_cold the tail node sits at 1.32 V
+(vcm 0.50 V plus the pair's V_SG) and vpc at 0.99 V, so with the dump holding m_leg low the
+cascode's source is the tail node, 0.33 V above its gate, and the lvt device conducts from the
+tail into the dump: about 1 nA for each of leg_in0 and leg_in1 and 1.9 nA for leg_in2. At tt and
+ff_hot the tail node sits below vpc (1.19 V against 1.31 V, 1.04 V against 1.66 V), so the leak
+stays off there.
+Fix: each leg's cascode gate is switched too: vpc through an lvt pass (0.6/1) while the bit is
+high, vdd through a pfet while it is low, with a local inverter for the pass gate's drive. The off
+cascode then sees its gate 0.3 V above the tail. iocell at ss_cold: -0.17% and -0.37%, worst
+0.37%; tt and ff_hot unchanged within 0.005%.
