@@ -178,13 +178,13 @@ foreach name ta_in tup1 tup2 tdn1 iu1 ta_out tb_out
   end
 end
 echo "settle_us = $&settle_us"
-* trims: code 0 at 1.1 to 1.2 ms, code 7 at 1.3 to 1.4 ms, against the counts: tb_in 0.9 and
-* 1.075 of nominal (the law), tb_out 8.5/9.5 and 10.25/9.5 (legs 1/4, 2/4, 1 on a base of
-* 8.5: the law's 0.9 and 1.075 within 0.6%, code 4 exact)
+* trims: code 0 at 1.1 to 1.2 ms, code 7 at 1.3 to 1.4 ms, against the counts: tb_in 14.2/16
+* and 17.35/16 (legs 9/8 of the law's, which the in-cell's gain follows as about the 0.89th
+* power), tb_out 8.5/9.5 and 10.25/9.5 (legs 1/4, 2/4, 1 on a base of 8.5), code 4 exact
 let trim_worst = 0
 let disturb = 0
-compose e0 values 0.9 0.8947368421
-compose e7 values 1.075 1.078947368
+compose e0 values 0.8875 0.8947368421
+compose e7 values 1.084375 1.078947368
 let k = 0
 foreach name tb_in tb_out
   meas tran c0_$name avg i(vm_$name) from=1.1m to=1.2m

@@ -103,10 +103,10 @@ XCtb_fall_cmp tb_fall_cmp vpc m_tb_fall_cmp vdd sky130_fd_pr__pfet_01v8_lvt w=42
 Xta_out_l1 m_ta_out iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=5 m=5
 Xta_out_l4 m_ta_out l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
 XCta_out ta_out vpc m_ta_out vdd sky130_fd_pr__pfet_01v8_lvt w=57.97 l=0.5 ad=16.81 as=16.81 pd=116.5 ps=116.5
-* tb_in: base 0.9 x 16 = 14 + 2/5, legs below
+* tb_in: base 14 + 1/5, legs below (code 4 = 16 exact)
 Xtb_in_l1 m_tb_in iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=14 m=14
-Xtb_in_l5 m_tb_in l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
-XCtb_in tb_in vpc m_tb_in vdd sky130_fd_pr__pfet_01v8_lvt w=75.82 l=0.5 ad=21.99 as=21.99 pd=152.2 ps=152.2 mult=2 m=2
+Xtb_in_l5 m_tb_in l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XCtb_in tb_in vpc m_tb_in vdd sky130_fd_pr__pfet_01v8_lvt w=74.77 l=0.5 ad=21.68 as=21.68 pd=150.1 ps=150.1 mult=2 m=2
 * tb_out: base 8.5 = 8 + 2/4, legs below (code 4 = 19/2 exact)
 Xtb_out_l1 m_tb_out iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
 Xtb_out_l4 m_tb_out l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
@@ -116,25 +116,31 @@ XCtb_out tb_out vpc m_tb_out vdd sky130_fd_pr__pfet_01v8_lvt w=89.47 l=0.5 ad=25
 * pulls m_ low, and lifts the cascode's gate from vpc to vdd. The gate must move too: at
 * ss_cold the tail sits ~0.33 V above vpc, so with its gate on vpc an off leg's cascode
 * conducts backwards from tb into the dump (3 nA of tb_in's 81 at code 4, doc/failures.md)
-* leg_in0: 0.025 x 16 = 2/5
-Xleg_in0 m_leg_in0 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+* in legs 9/8 of 0.025 x 16: at a fixed pair width the in-cell's gain follows tb_in as about
+* its 0.89th power (0.897 at tt, 0.880 at ss_cold, iocell), so legs of exactly 2.5% of the
+* tail stepped the gain by 2.24% (doc/failures.md). The out legs' 1/4 units are already 5% over.
+* leg_in0: 9/20 = 1/4 + 1/5
+Xleg_in0_l4 m_leg_in0 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xleg_in0_l5 m_leg_in0 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XCleg_in0 tb_in g_leg_in0 m_leg_in0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.01 l=0.5 ad=2.033 as=2.033 pd=14.6 ps=14.6
 XDleg_in0 m_leg_in0 trim_in0 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSleg_in0 g_leg_in0 trim_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPleg_in0 g_leg_in0 trim_in0b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XNinv_in0 trim_in0b trim_in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPinv_in0 trim_in0b trim_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* leg_in1: 4/5
-Xleg_in1 m_leg_in1 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
-XCleg_in1 tb_in g_leg_in1 m_leg_in1 vdd sky130_fd_pr__pfet_01v8_lvt w=8.62 l=0.5 ad=2.5 as=2.5 pd=17.82 ps=17.82
+* leg_in1: 9/10 = 2/4 + 2/5
+Xleg_in1_l4 m_leg_in1 l4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+Xleg_in1_l5 m_leg_in1 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=2 m=2
+XCleg_in1 tb_in g_leg_in1 m_leg_in1 vdd sky130_fd_pr__pfet_01v8_lvt w=9.67 l=0.5 ad=2.804 as=2.804 pd=19.92 ps=19.92
 XDleg_in1 m_leg_in1 trim_in1 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSleg_in1 g_leg_in1 trim_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPleg_in1 g_leg_in1 trim_in1b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XNinv_in1 trim_in1b trim_in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPinv_in1 trim_in1b trim_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* leg_in2: 8/5
-Xleg_in2 m_leg_in2 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=8 m=8
-XCleg_in2 tb_in g_leg_in2 m_leg_in2 vdd sky130_fd_pr__pfet_01v8_lvt w=17.02 l=0.5 ad=4.936 as=4.936 pd=34.62 ps=34.62
+* leg_in2: 9/5 = 1 + 4/5
+Xleg_in2_l1 m_leg_in2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xleg_in2_l5 m_leg_in2 l5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=4 m=4
+XCleg_in2 tb_in g_leg_in2 m_leg_in2 vdd sky130_fd_pr__pfet_01v8_lvt w=19.12 l=0.5 ad=5.545 as=5.545 pd=38.82 ps=38.82
 XDleg_in2 m_leg_in2 trim_in2 vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSleg_in2 g_leg_in2 trim_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPleg_in2 g_leg_in2 trim_in2b vpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78

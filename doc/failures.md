@@ -413,10 +413,26 @@ the out legs' quarter-unit grid (tb_out).
 Cause: an off trim leg's cascode kept its gate on vpc. At ss_cold the tail node sits at 1.32 V
 (vcm 0.50 V plus the pair's V_SG) and vpc at 0.99 V, so with the dump holding m_leg low the
 cascode's source is the tail node, 0.33 V above its gate, and the lvt device conducts from the
-tail into the dump: about 1 nA for each of leg_in0 and leg_in1 and 1.9 nA for leg_in2. At tt and
+tail into the dump: 0.8, 2.2 and 1.9 nA for leg_in0, leg_in1 and leg_in2 (from the tail
+currents at codes 0, 1 and 4). At tt and
 ff_hot the tail node sits below vpc (1.19 V against 1.31 V, 1.04 V against 1.66 V), so the leak
 stays off there.
 Fix: each leg's cascode gate is switched too: vpc through an lvt pass (0.6/1) while the bit is
 high, vdd through a pfet while it is low, with a local inverter for the pass gate's drive. The off
 cascode then sees its gate 0.3 V above the tail. iocell at ss_cold: -0.17% and -0.37%, worst
 0.37%; tt and ff_hot unchanged within 0.005%.
+
+## Trim steps of the in-cell 10% short
+Seen: with the legs' leak mended, the iocell bench read every in-cell trim step at 2.18 to 2.23%
+of gain at ss_cold and 2.24% at tt (2.30 to 2.34% at ff_hot) against 2.5%, a step error of up to
+0.32% of gain against the own row's 0.25%, while the tail ratios stepped by exactly 2.5%
+(scratch probes, 2026-12-23). The out-cell's steps read 2.31 to 2.47% on legs of 2.63%.
+Cause: the trim moves tb_in alone, so B's pair leaves the one current density of the W law. At a
+fixed pair width the cell's gain follows its tail as about the 0.89th power: ideal tails of 72,
+80 and 88 nA against 80 nA gave 0.9083, 0.9984 and 1.0871, while the same tails into a B pair
+scaled in W with them gave 0.8988 and 1.0977, within 0.01% of the ratio (scratch deck on ideal
+tail sources, tt).
+Fix: the in-cell's legs carry 9/8 of the law's count (9/20, 9/10 and 9/5 of I0, from the l1,
+l4 and l5 lines) on a base of 14 1/5, so code 4 stays 16 units. iocell: in-cell steps 2.49 to
+2.56% at tt, 2.45 to 2.51% at ss_cold and 2.58 to 2.63% at ff_hot; trim_step_pct 0.145, 0.187
+and 0.133, now set by the out-cell's quarter-unit legs.
