@@ -115,6 +115,9 @@ that cannot be judged yet says why.
 | ctrl_setup_slow, ctrl_hold_slow | worst setup and hold slack at the slow corner (ss_100C_1v60), 5% derate, ns | at least 0 | 9.14, 0.85 | | | kit cells | F |
 | ctrl_setup_fast, ctrl_hold_fast | worst setup and hold slack at the fast corner (ff_n40C_1v95), 5% derate, ns | at least 0 | 9.73, 0.23 | | | kit cells | F |
 | tap_gains (own) | largest error of a tap's gain against its tail count, five cores, bank tails, % | 0.5 | 0.359 | 0.271 | 0.309 | extracted | C |
+| iocell_gain (own) | largest error of the in-cell's and the out-cell's gain against its count (1 and 19/11), either chop state, mid-scale code, bank tails, DC, % | 0.5 | 0.370 | 0.371 | 0.382 | schematic | P |
+| iocell_chop (own) | largest difference of a gain cell's gain between its two chop states, % of gain | 0.2 | 0.009 | 0.011 | 0.010 | schematic | P |
+| iocell_trim_step (own) | worst error of a gain step between adjacent trim codes against 0.025 of the mid-scale gain, both cells and chop states, % of gain | 0.25 | 0.145 | 0.187 | 0.133 | schematic | P |
 | loop_gain_typ, loop_gain (own) | per-period gain of one core in its own loop, exchange running | 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere | **0.99863, not met** | 0.99968 | 0.99801 | schematic | G |
 | loop_gain_spread (own) | the same under mismatch, sigma over mean, 30 seeds at tt, % | 0.1 | 0.063 | | | schematic | G |
 | loop_settling (own) | summing-node error 37.5 us after a step of 0.5 I_u, S1 closed, % | 0.05 | 0.002 | 0.003 | 0.002 | schematic | G |
@@ -138,7 +141,6 @@ Own rows of signoff/pending that are not built yet, with the figures known so fa
 | taps_spread | each tap's gain spread under mismatch, RMS of the 14 taps' errors, mean over 8 seeds at tt, at most 0.5% | 3.0% RMS (taps over 8 seeds at tt, design review R20); **not met** |
 | gain_sigma_cell | memory-cell gain sigma over mean at most 0.8% | 1.00% (run G); **not met** |
 | ir_2k | IR error of scale's 2 kHz run, 4% at 27 C and 8% at 70 C | not printed yet; a run at a lower clock read 3.6% low (design review R31) |
-| iocell | in-cell and out-cell gains in both chop states, trim steps | no bench yet |
 | extracted_ip | the full IP on the extracted cores | runs A to D took the extracted cores; since 8b46d77 bielet.toml signs off the cores' schematics again, because on the extractions ir_error_typ and ir_error are missed |
 
 Mismatch is no row of the specification, but a typical die must meet its rows. Over 8 fixed
@@ -180,6 +182,14 @@ not print the 2 kHz IR error yet (ir_2k).
 Change of the held current when S1 opens against the held level, for holds at about -0.5, 0 and
 +0.5 of cell bias, one core a level, at the three corners (run C, cores extracted). The
 specification's limit is 1% in magnitude.
+
+![gain against trim code](datasheet_trim.png)
+
+Gain of the in-cell and of the out-cell at each trim code against its count times 0.9 + 0.025
+code, the two chop states averaged, at the three corners (run P), with the ss_cold curves of the
+bank before its trim legs were mended in grey. The in-cell's legs carry 9/8 of their count, since
+at a fixed pair width its gain follows the B tail as about the 0.89th power; the out-cell's
+quarter-unit legs are 5% over their count, so its steps come out 2.3 to 2.5% of gain.
 
 ![drawn integrator core](sgc_core.png)
 
@@ -282,17 +292,19 @@ a random 0.1% per state in the loop gains gives 1.3%.
 | injection (pedestal), signal-dependent part | slope of the held current's change against the held level: +0.044 / -0.300 / -0.170% per unit a hold, so +0.09 / -0.60 / -0.34% a period over two holds, run C | 20 per 1% | 1.8 / 12 / 6.8, already inside loop4's loop gain |
 | injection (pedestal), offset part | 0.22 / -0.21 / 0.02% of cell bias at zero level, run C | chopped to a ripple at fs/2 and subtracted by the twin | 0 |
 | leakage (droop) | the held current moved 0.32 / -0.15 / -0.74% over 250 us at 70 C, run C; at 10 kHz a hold is 50 us, so 0.13 / -0.06 / -0.30% a period if proportional to the held level | as an offset: chopped, 0; as a gain: 20 per 1% | 0 as an offset; at most 2.5 / 1.2 / 5.9 as a gain |
-| input and output gain | no bench yet (iocell); the measured response's flat gain is 0.962 / 0.901 / 0.958 of h | g gives g | 3.9 / 9.9 / 4.2 |
+| input and output gain | in-cell -0.16 / -0.17 / -0.16% and out-cell -0.37 / -0.37 / -0.38% against their counts (iocell, run P); before the trim legs were mended, -2.65% and -3.97% at ss_cold. The measured response's flat gain in run A is 0.962 / 0.901 / 0.958 of h | g gives g | 0.5 / 0.5 / 0.5 (run A's bank: 0.5 / 6.5 / 0.5) |
 | **measured: shape after the flat gain is taken out** | least-squares y = g h, run A | | **2.1 / 2.5 / 2.3** |
 | **measured total** (ir10k, cores extracted) | run A | | **4.37 / 10.14 / 4.74** |
 | model, block-bench parameters, input and output gains nominal | run I | | 3.01 / 1.12 / 4.09 |
 
-The largest term on every corner is a flat gain loss of 4 to 10% that no block bench accounts
-for. The same benches on schematic cores gave 1.44 / 6.88 / 1.71% in total (run G, an earlier
+The largest term on every corner is a flat gain loss of 4 to 10%. At ss_cold the in-cell and
+out-cell account for 6.5% of it on the bank of run A: an off trim leg's cascode drained the tail
+of each cell's B role (doc/failures.md), which the bank no longer does (run P). The rest of the
+loss, and all of it at tt and ff_hot, no block bench accounts for yet. The same benches on schematic cores gave 1.44 / 6.88 / 1.71% in total (run G, an earlier
 tree), so most of the loss came with the extracted cores or with the changes since 97765a7; no
 run separates the two. The transistors' peak at ss_cold is 8.5% below the model's (row
-model_agreement), whose input and output gains are nominal, so the ss_cold loss lies where only
-the planned iocell bench can measure it. What remains after the flat gain (2.1 to 2.5%) is near the
+model_agreement), whose input and output gains are nominal, which the iocell bench traces to the
+trim legs. What remains after the flat gain (2.1 to 2.5%) is near the
 arithmetic of the coefficient terms at tt (rounding, taps and loop gain RSS 2.8%), under it at
 ff_hot (4.0%) and over it at ss_cold (0.8%).
 
@@ -337,6 +349,7 @@ in them are extracted (capacitance only), which this datasheet calls "extracted"
 | E | signoff sim ctrl_phases at tt (02:53 UTC), at ss_cold and ff_hot (02:59 UTC), and at fs and sf at 1.62 V and 70 C (03:00 UTC), scratch configurations | 990ce01 | kit cells at transistor level | ctrl_slots to ctrl_enable; the timing table |
 | F | signoff sim ctrl_flow (`tclsh flow/ctrl_flow.tcl`), 03:01 UTC | 990ce01 | kit cells, routed | ctrl_route and the four slack rows |
 | G | `signoff run signoff/bielet.toml`, started 20:19 UTC 2026-12-22 (the README's table) | 97765a7 | schematic cores | gain_sigma, loop_stability, loop4, loop_settling, bank_start rows; schematic IR errors quoted in the budget |
+| P | `signoff sim signoff/bielet.toml iocell --corner tt`, then ss_cold and ff_hot, 09:14 to 09:18 UTC 2026-12-23; the bank before its legs were mended: the same deck with that bank, 08:59 to 09:06 UTC (scratch) | 6783263 | schematic | iocell rows, the trim plot (`tclsh meas/iocell.tcl -file RUN/iocell.txt -table 1` a corner, then doc/datasheet_trim.gp in gnuplot) |
 | H | `signoff run signoff/core.toml`, 16:14 UTC 2026-12-22, SIGNOFF PASS | 1fd25a0 (cores, layout and core.toml unchanged since) | extracted core alone | DRC, LVS, core_pedestal |
 | I | `signoff sim signoff/bielet.toml model --corner tt,ss_cold,ff_hot -j 3`, 03:16 to 04:16 UTC | 990ce01 | model against the full IP to k = 15 on extracted cores | model_agreement, model_dynamic_range (an estimate from .noise), the model's IR error |
 | J | make ir-mismatch (doc/mismatch.md) and make model-yield (doc/model_yield.md) | 48164f7 and 342951c | schematic; model | IR error over mismatch |
