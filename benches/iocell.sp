@@ -3,8 +3,8 @@ In-cell and out-cell gains against their counts, both chop states, every trim co
 * as a binary count: the input sign in bit 0, the chop bit in bit 1 and the trim code (trim_in
 * and trim_out alike) in bits 2 to 4, and reads each probe 1 us before a state ends. The in-cell
 * takes its input through the sensor's 1 GOhm || 1 pF and feeds a summing node held by an A
-* transconductor; the out-cell takes it through 1 GOhm (the y taps' outputs, ~0.35 nS) from
-* the ladder's ysum and feeds the wake comparator's input through a 0 V probe, as bielet joins
+* transconductor; the out-cell takes it through 1 GOhm (more than the y taps' ~0.35 nS) on the
+* ladder's ysum wire and feeds the wake comparator's input through a 0 V probe, as bielet joins
 * yo and yi. The currents go to iocell.txt for meas/iocell.tcl.
 .include benches/fixture.inc
 * reltol 1e-5: Newton's residue on a summing node must stay well under 0.01% of the swing
