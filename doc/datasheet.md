@@ -299,8 +299,10 @@ a random 0.1% per state in the loop gains gives 1.3%.
 
 The largest term on every corner is a flat gain loss of 4 to 10%. At ss_cold the in-cell and
 out-cell account for 6.5% of it on the bank of run A: an off trim leg's cascode drained the tail
-of each cell's B role (doc/failures.md), which the bank no longer does (run P). The rest of the
-loss, and all of it at tt and ff_hot, no block bench accounts for yet. The same benches on schematic cores gave 1.44 / 6.88 / 1.71% in total (run G, an earlier
+of each cell's B role (doc/failures.md), which the bank no longer does (run P). On the mended
+bank, ir10k at ss_cold with schematic cores reads 1.565% (run Q, against 6.82% on the README's
+run), but its idle twin peaks at 0.116 I_u, over idle_peak's 0.1. The rest of the loss on the
+extracted cores, and all of it at tt and ff_hot, no block bench accounts for yet. The same benches on schematic cores gave 1.44 / 6.88 / 1.71% in total (run G, an earlier
 tree), so most of the loss came with the extracted cores or with the changes since 97765a7; no
 run separates the two. The transistors' peak at ss_cold is 8.5% below the model's (row
 model_agreement), whose input and output gains are nominal, which the iocell bench traces to the
@@ -350,6 +352,7 @@ in them are extracted (capacitance only), which this datasheet calls "extracted"
 | F | signoff sim ctrl_flow (`tclsh flow/ctrl_flow.tcl`), 03:01 UTC | 990ce01 | kit cells, routed | ctrl_route and the four slack rows |
 | G | `signoff run signoff/bielet.toml`, started 20:19 UTC 2026-12-22 (the README's table) | 97765a7 | schematic cores | gain_sigma, loop_stability, loop4, loop_settling, bank_start rows; schematic IR errors quoted in the budget |
 | P | `signoff sim signoff/bielet.toml iocell --corner tt`, then ss_cold and ff_hot, 09:14 to 09:18 UTC 2026-12-23; the bank before its legs were mended: the same deck with that bank, 08:59 to 09:06 UTC (scratch) | 6783263 | schematic | iocell rows, the trim plot (`tclsh meas/iocell.tcl -file RUN/iocell.txt -table 1` a corner, then doc/datasheet_trim.gp in gnuplot) |
+| Q | `signoff sim signoff/bielet.toml ir10k --corner ss_cold`, 09:11 to 09:48 UTC 2026-12-23 (36.8 CPU-minutes) | 6783263 | schematic cores | ir10k at ss_cold on the mended bank |
 | H | `signoff run signoff/core.toml`, 16:14 UTC 2026-12-22, SIGNOFF PASS | 1fd25a0 (cores, layout and core.toml unchanged since) | extracted core alone | DRC, LVS, core_pedestal |
 | I | `signoff sim signoff/bielet.toml model --corner tt,ss_cold,ff_hot -j 3`, 03:16 to 04:16 UTC | 990ce01 | model against the full IP to k = 15 on extracted cores | model_agreement, model_dynamic_range (an estimate from .noise), the model's IR error |
 | J | make ir-mismatch (doc/mismatch.md) and make model-yield (doc/model_yield.md) | 48164f7 and 342951c | schematic; model | IR error over mismatch |

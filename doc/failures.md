@@ -420,7 +420,12 @@ stays off there.
 Fix: each leg's cascode gate is switched too: vpc through an lvt pass (0.6/1) while the bit is
 high, vdd through a pfet while it is low, with a local inverter for the pass gate's drive. The off
 cascode then sees its gate 0.3 V above the tail. iocell at ss_cold: -0.17% and -0.37%, worst
-0.37%; tt and ff_hot unchanged within 0.005%.
+0.37%; tt and ff_hot unchanged within 0.005%. ir10k at ss_cold on the mended bank (signoff sim,
+schematic cores, 2026-12-23): IR error 1.565% against 6.82% in the README's run, the first
+sample 0.974 of h and k = 2 to 17 within 0.7%. Its idle twin now peaks at -0.116 I_u at k = 9,
+over idle_peak's 0.1 (0.089 in the README's run): the filter's step response, 9.5 times the
+step, to the 0.50 nA that the sensor's 1 GOhm draws at vcm = 0.50 V is 0.119 I_u once the two
+cells carry their full gain, so ss_cold joins ff_hot under that row's pending item.
 
 ## Trim steps of the in-cell 10% short
 Seen: with the legs' leak mended, the iocell bench read every in-cell trim step at 2.18 to 2.23%
