@@ -251,8 +251,9 @@ Found in this revision
        is no general fix: at 2 us steps it reads loop4's gain 0.17% high (0.2 us steps agree
        with the trapezoidal rule at 2 us). xmu 0.49 removes the ringing on the extracted taps
        (0.32% worst at ff_hot), but ir10k on the extracted cores then lost a slot after reset
-       (flop b took its D 4.3 ns after the edge while p2 rose on the extracted load); not yet
-       fixed.
+       (flop b took its D 4.3 ns after the edge while p2 rose on the extracted load), which the
+       logic's buffered outputs of R24 mend (every slot kept on the extracted cores, signoff sim
+       of 990ce01).
      - ``peak_ratio`` (scale), ``tap_gains`` (taps); ``extracted_ip`` pending; doc/failures.md.
    * - F5
      - powerup on the extracted cores: single periods drew 2 to 15% more supply charge, in the
@@ -262,6 +263,18 @@ Found in this revision
      - Keepers on the switch nodes (a header-limited inverter and two 0.42/20 in series), so each
        node snaps to vdd once past about 0.5 V.
      - ``powerup`` (every corner), cmp_dc in make crossings; doc/failures.md.
+   * - F6
+     - On the drawn cores the ladder's response fell away from h (IR error 4.37 / 10.14 / 4.74%
+       against 1.44 / 6.88 / 1.71% on the schematics): a cell's summing node stepped by 116 mV
+       while the other cell sampled, and its open switches and the gate track beside it put
+       3 fF onto one side of the held pair and 0.2 fF onto the other (0.7% of the state); the
+       grounded tracks between the hold nodes had been drawn as single vias.
+     - serious
+     - Grounded tracks between every gate and summing-node track for the channel's length; off
+       copies of A1, A2, S1 and S2 in mirrored pairs, so that each hold node and each B gate
+       faces one open switch to in and one to vcm; the clear ties the pair to vcm.
+     - loop4 on each drawn core (doc/failures.md), ``core_pedestal`` (signoff/core.toml),
+       ``ir_error_typ`` and ``ir_error`` on the extracted cores.
 
 Review of the second landing (R20 to R31)
 -----------------------------------------

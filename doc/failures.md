@@ -442,3 +442,48 @@ cores 0.042% worst (0.405% before); DRC and LVS clean (signoff run signoff/core.
 The loss that remains at large states (core 3 at 0.5 I_u: 0.98973 extracted against 0.99689) is the cell's
 slew in the direction that starves its load mirror; driven by the 0.4 I_u pulse, the counted system
 of design/abc.tcl keeps every state under 0.25 of its core's tail except core 1's first (0.46).
+
+## In-cell and out-cell gains 2.6% and 4.0% low at ss_cold
+Seen: the iocell bench at ss_cold (signoff sim, 2026-12-23) read the in-cell's gain at 0.9735 and
+the out-cell's at 1.6587 against 1 and 19/11 at mid-scale code, -2.65% and -3.97%, with each trim
+step between 2.1 and 3.6% of gain instead of 2.5%; tt and ff_hot read -0.15% and -0.37%. Together
+they make a response 0.935 of h, the flat gain that ir10k shows at ss_cold. The same deck with 0 V
+probes on the four tails (scratch) put tb_in at 78.08 nA against ta_in's 81.07 (ratio 0.9631) and
+tb_out at 45.29 nA against ta_out's 27.87 (1.6252, -5.9%), while at code 7, every leg on, both
+ratios held their counts within 0.4%; at tt and ff_hot every code held within 0.02% (tb_in) and
+the out legs' quarter-unit grid (tb_out).
+Cause: an off trim leg's cascode kept its gate on vpc. At ss_cold the tail node sits at 1.32 V
+(vcm 0.50 V plus the pair's V_SG) and vpc at 0.99 V, so with the dump holding m_leg low the
+cascode's source is the tail node, 0.33 V above its gate, and the lvt device conducts from the
+tail into the dump: 0.8, 2.2 and 1.9 nA for leg_in0, leg_in1 and leg_in2 (from the tail
+currents at codes 0, 1 and 4). At tt and
+ff_hot the tail node sits below vpc (1.19 V against 1.31 V, 1.04 V against 1.66 V), so the leak
+stays off there.
+Fix: each leg's cascode gate is switched too: vpc through an lvt pass (0.6/1) while the bit is
+high, vdd through a pfet while it is low, with a local inverter for the pass gate's drive. The off
+cascode then sees its gate 0.3 V above the tail. iocell at ss_cold: -0.17% and -0.37%, worst
+0.37%; tt and ff_hot unchanged within 0.005%. ir10k at ss_cold on the mended bank (signoff sim,
+schematic cores, 2026-12-23): IR error 1.565% against 6.82% in the README's run, the first
+sample 0.974 of h and k = 2 to 17 within 0.7%. Its idle twin now peaks at -0.116 I_u at k = 9,
+over idle_peak's 0.1 (0.089 in the README's run): the filter's step response, 9.5 times the
+step, to the 0.50 nA that the sensor's 1 GOhm draws at vcm = 0.50 V is 0.119 I_u once the two
+cells carry their full gain, so ss_cold joins ff_hot under that row's pending item.
+
+## Trim steps of the in-cell 10% short
+Seen: with the legs' leak mended, the iocell bench read every in-cell trim step at 2.18 to 2.23%
+of gain at ss_cold and 2.24% at tt (2.30 to 2.34% at ff_hot) against 2.5%, a step error of up to
+0.32% of gain against the own row's 0.25%, while the tail ratios stepped by exactly 2.5%
+(scratch probes, 2026-12-23). The out-cell's steps read 2.31 to 2.47% on legs of 2.63%.
+Cause: the trim moves tb_in alone, so B's pair leaves the one current density of the W law. At a
+fixed pair width the cell's gain follows its tail as about the 0.89th power: ideal tails of 72,
+80 and 88 nA against 80 nA gave 0.9083, 0.9984 and 1.0871, while the same tails into a B pair
+scaled in W with them gave 0.8988 and 1.0977, within 0.01% of the ratio (scratch deck on ideal
+tail sources, tt).
+Fix: the in-cell's legs carry 9/8 of the law's count (9/20, 9/10 and 9/5 of I0, from the l1,
+l4 and l5 lines) on a base of 14 1/5, so code 4 stays 16 units. iocell: in-cell steps 2.49 to
+2.56% at tt, 2.45 to 2.51% at ss_cold and 2.58 to 2.63% at ff_hot; trim_step_pct 0.145, 0.187
+and 0.133, now set by the out-cell's quarter-unit legs.
+With the fix, ir10k on the drawn cores read 1.695 / 7.505 / 2.327% at tt / ss_cold / ff_hot, and
+2.119% at ss_cold with the bank's trim legs mended (iocell); idle_peak 0.1021 / 0.116 / 0.090 I_u
+(signoff sim ir10k of scratch configurations that take the extractions, 2026-12-23). bielet.toml
+now takes the drawn cores.
