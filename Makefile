@@ -74,9 +74,11 @@ DATASHEET_ARGS ?=
 datasheet-plots:
 	tclsh meas/datasheet.tcl -run $(DATASHEET_RUN) $(DATASHEET_ARGS)
 
-# each block's shortest bench at the crossings of the ranges; not part of CI
-crossings:
-	tclsh flow/crossings.tcl
+# each block's shortest bench at the crossings of the ranges, and the whole IP at the skewed
+# processes at 1.62 V and 70 C; not part of CI (CROSSING_JOBS runs at once, one thread each)
+CROSSING_JOBS ?= 4
+crossings: layout
+	tclsh flow/crossings.tcl -j $(CROSSING_JOBS)
 
 # the control logic through the stock OpenROAD flow into build/ctrl_flow; prints its figures
 ctrl-flow:

@@ -1,13 +1,15 @@
-# tclsh flow/crossings.tcl ?BENCH ...?
+# tclsh flow/crossings.tcl ?-j N? ?BENCH ...?
 # Each block's shortest bench once at the crossings of the specification's ranges that the
-# signoff corners leave out, in a configuration written to build/crossings (the project's own
-# benches and cells, the locked corners and these), then every printed "name = number" of each
-# run into doc/crossings.md. Not part of CI.
+# signoff corners leave out, and the whole IP (ir10k) at the skewed processes at the lowest
+# supply and 70 C (R24), in a configuration written to build/crossings (the project's own
+# benches and cells, with the cores as signoff/bielet.toml gives them, the locked corners and
+# these), then every printed "name = number" of each run into doc/crossings.md. -j N runs N
+# benches at once, one ngspice thread each. Not part of CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-# name process vdd temp passives (low, high or typical) reason
+# name process vdd temp passives reason
 set crossings {
     ss_cold ss 1.62 0 high "slow and cold at the lowest supply (a signoff corner)"
     x_ff_low ff 1.62 70 low "fast and hot at the lowest supply"
@@ -15,9 +17,27 @@ set crossings {
     x_ff_rc_high ff 1.98 70 high "fast and hot with the passives high"
     x_sf sf 1.8 27 typical "slow NMOS, fast PMOS"
     x_fs fs 1.8 27 typical "fast NMOS, slow PMOS"
+    x_sf_hot sf 1.62 70 typical "slow NMOS, fast PMOS at the lowest supply and 70 C"
+    x_fs_hot fs 1.62 70 typical "fast NMOS, slow PMOS at the lowest supply and 70 C"
 }
-set benches {loop pedestal taps bank_start cmp_dc ctrl_phases}
-if {$argc > 0} { set benches $argv }
+# the crossings each bench runs at: the block benches at the first six; the logic also at the
+# two skewed hot ones, where the whole IP once lost a slot every fourth period (R24); the whole
+# IP at those two alone, since CI runs it at the three signoff corners
+set blocks {ss_cold x_ff_low x_ss_rc_low x_ff_rc_high x_sf x_fs}
+set skewed {x_sf_hot x_fs_hot}
+set at [dict create loop $blocks pedestal $blocks taps $blocks bank_start $blocks \
+    cmp_dc $blocks ctrl_phases [concat $blocks $skewed] ir10k $skewed]
+set benches {loop pedestal taps bank_start cmp_dc ctrl_phases ir10k}
+set jobs 1
+if {[lindex $argv 0] eq "-j"} {
+    set jobs [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "-j needs a whole number, got '$jobs'" }
+}
+if {[llength $argv] > 0} { set benches $argv }
+foreach bench $benches {
+    if {![dict exists $at $bench]} { error "no crossings listed for bench '$bench'" }
+}
 
 set dir build/crossings
 file mkdir $dir
@@ -47,30 +67,61 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set lines [list "# Corner crossings" "" \
     "Each block's shortest bench, run once at the crossings of the supply, temperature, process and" \
-    "passive ranges that the three signoff corners leave out (schematic, tail currents from the" \
-    "bank). Run: \`make crossings\` on $commit, $date; every run is one ngspice thread." ""]
+    "passive ranges that the three signoff corners leave out, and the whole IP (ir10k) at the skewed" \
+    "processes at the lowest supply and 70 C; cores as signoff/bielet.toml gives them (extracted" \
+    "where it names their layout), tail currents from the bank. Run: \`make crossings\` on $commit," \
+    "$date; every run is one ngspice thread. A bench's table has a column for each crossing it" \
+    "runs at; the others are not run for it." ""]
 lappend lines "| crossing | process | vdd | temp | passives | why |" "|---|---|---|---|---|---|"
 foreach {name process vdd temp passives reason} $crossings {
     lappend lines "| $name | $process | $vdd | $temp | $passives | $reason |"
 }
 set failed {}
 set missed {}
+# every run first, N at once; signoff sim exits 1 on a missed row as well as on a run that gave
+# no value, so a run's status is read from its log below
+set runs {}
 foreach bench $benches {
+    foreach name [dict get $at $bench] {
+        # the whole IP's runs are the longest: they start first
+        if {$bench eq "ir10k"} { set runs [linsert $runs 0 $bench $name] } else { lappend runs $bench $name }
+    }
+}
+set running {}
+set status [dict create]
+# waits for the oldest run; close fails when signoff sim exits non-zero
+proc wait_one {} {
+    global running status
+    lassign [lindex $running 0] channel key
+    set running [lrange $running 1 end]
+    dict set status $key [catch {close $channel}]
+}
+foreach {bench name} $runs {
+    if {[llength $running] >= $jobs} wait_one
+    set out $dir/$bench.$name
+    file delete -force $out
+    lappend running [list [open "|signoff sim $config $bench --corner $name --out $out >& $out.log" w] $bench.$name]
+}
+while {[llength $running]} wait_one
+
+foreach bench $benches {
+    set names_at [dict get $at $bench]
     lappend lines "" "## $bench" ""
     set figures [dict create]
     set names {}
-    foreach {name process vdd temp passives reason} $crossings {
+    foreach name $names_at {
         set out $dir/$bench.$name
-        # signoff sim exits 1 on a missed row as well as on a run that gave no value: only
-        # the second is an error; a missed row is listed with its line
-        set status [catch {exec signoff sim $config $bench --corner $name --out $out >& $out.log}]
-        set channel [open $out.log r]
-        set log [read $channel]
-        close $channel
-        foreach line [split $log \n] {
-            if {[regexp {^row .*, missed } $line]} { lappend missed "$name: $line" }
+        set log {}
+        if {[file readable $out.log]} {
+            set channel [open $out.log r]
+            set log [read $channel]
+            close $channel
         }
-        if {$status && ([regexp {not measured|no value|rror} $log] || ![regexp {missed} $log])} {
+        foreach line [split $log \n] {
+            if {[regexp {^row .*, missed } $line]} { lappend missed "$bench at $name: $line" }
+        }
+        # a non-zero exit is an error unless the log shows only missed rows
+        if {[dict get $status $bench.$name] && ([regexp {not measured|no value|rror} $log] || ![regexp {missed} $log])} {
             lappend failed "$bench at $name"
         }
         # a bench with a post prints its figures in post.log
@@ -88,11 +139,11 @@ foreach bench $benches {
     }
     set header "| figure |"
     set rule "|---|"
-    foreach {name -  -  -  -  -} $crossings { append header " $name |"; append rule "---|" }
+    foreach name $names_at { append header " $name |"; append rule "---|" }
     lappend lines $header $rule
     foreach figure $names {
         set row "| $figure |"
-        foreach {name - - - - -} $crossings {
+        foreach name $names_at {
             set values [expr {[dict exists $figures $figure,$name] ? [dict get $figures $figure,$name] : "no run"}]
             append row " [join $values {, }] |"
         }
