@@ -3,7 +3,7 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 * settled; the pulse is in period k0 and the response is read for nread samples, in which the
 * peak time is searched: the first lobe peaks at k = 11 and the trough follows at k = 25, so
 * nread = 18 holds the whole lobe and no other. The instants go to timing.txt, prefixed by the
-* clock.
+* clock; u, the pulse's height, scales the IR error over the read window.
 * Each clock's twin is the same circuit run first with the pulse off (alterparam and reset keep
 * the run's mismatch draw); the pulse run's vectors are interpolated onto the twin's time points.
 .include ip/sgc_ladder.spice
@@ -28,6 +28,7 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 .csparam tstop={t0+(k0+nread+1)*T}
 .csparam nsearch={nread}
 .csparam tslow={Tslow}
+.csparam u={upulse}
 
 vclk clks 0 pwl(0 0 {tclk/2-0.1n} 0 {tclk/2} {vdd} {tclk-0.1n} {vdd} {tclk} 0) r=0
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+50n} {vdd})
@@ -46,6 +47,7 @@ echo "fast_t1 $&t1" > timing.txt
 echo "fast_tpulse $&tpulse" >> timing.txt
 echo "fast_period $&period" >> timing.txt
 echo "search $&nsearch" >> timing.txt
+echo "u $&u" >> timing.txt
 * 10 kHz: the twin (tran1), then the pulse run (tran2)
 tran 0.5u $&tstop 0 2u
 rusage cputime

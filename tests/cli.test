@@ -145,18 +145,64 @@ proc scale_args {fast slow} {
     lassign $slow sfile st1 speriod spulse
     list -fast $ffile -fast_t1 $ft1 -fast_period $fperiod -fast_tpulse $fpulse \
         -slow $sfile -slow_t1 $st1 -slow_period $speriod -slow_tpulse $spulse -ycol v(y) \
-        -phasecol v(p2) -vdd 1.8
+        -phasecol v(p2) -vdd 1.8 -search 18 -u 1.0 -gnom 1
 }
 
-test cli-scale {scale prints peak_ratio = 5 for the same response at 2 and 10 kHz} -body {
+# the 2 kHz IR error over the read window k = 1..18: a response at half its height reads 50% at
+# 2 kHz and 0 at 10 kHz (and the other way round with the files swapped),
+# one a sample late 18.8% (far over the 4% row), a drifting baseline nothing once the twin is
+# taken off and 9.2% without it
+proc scale_figures {stdout} {
+    regexp {err2k_pct = (\S+)\nerr10k_pct = (\S+)} $stdout -> slow fast
+    list [format %.3f $slow] [format %.3f $fast]
+}
+proc scale_variant {name clock_period h gain {baseline {apply {{k t} {expr {0.0}}}}}} {
+    set path [makeFile {} $name.txt]
+    set t1 [expr {10 * $clock_period}]
+    synth::response $path $t1 $clock_period $h $gain $baseline
+    list $path $t1 $clock_period [expr {$t1 - $clock_period}]
+}
+test cli-scale {scale prints peak_ratio = 5 and no IR error for the same response at 2 and 10 kHz} -body {
     lassign [post scale {*}[scale_args $fast $slow]] code stdout quiet
-    list $code $stdout $quiet
-} -result [list 0 "peak_ratio = 5\n" 1]
+    list $code [lindex [split $stdout \n] 0] [scale_figures $stdout] $quiet
+} -result {0 {peak_ratio = 5} {0.000 0.000} 1}
 
 test cli-scale-twin {scale takes an optional twin} -body {
     lassign [post scale {*}[scale_args $fast $slow] -twincol v(twin)] code stdout quiet
-    list $code $stdout $quiet
-} -result [list 0 "peak_ratio = 5\n" 1]
+    list $code [lindex [split $stdout \n] 0] [scale_figures $stdout] $quiet
+} -result {0 {peak_ratio = 5} {0.000 0.000} 1}
+
+test cli-scale-half {a 2 kHz response at half height: 50% there, 0 at 10 kHz; swapped clocks swap them} -body {
+    set half [scale_variant slow_half 5e-4 [abc::impulse 60] 0.5]
+    lassign [post scale {*}[scale_args $fast $half]] code stdout
+    set slow_low [scale_figures $stdout]
+    set half_fast [scale_variant fast_half 1e-4 [abc::impulse 60] 0.5]
+    lassign [post scale {*}[scale_args $half_fast $slow]] code2 stdout2
+    list $code $slow_low $code2 [scale_figures $stdout2]
+} -result {0 {50.000 0.000} 0 {0.000 50.000}}
+test cli-scale-late {a 2 kHz response one sample late reads 18.8%, far over the 4% row} -body {
+    set late [scale_variant slow_late 5e-4 [linsert [abc::impulse 59] 0 0.0] 1.0]
+    lassign [post scale {*}[scale_args $fast $late]] code stdout
+    list $code [scale_figures $stdout]
+} -result {0 {18.840 0.000}}
+test cli-scale-baseline {a drifting baseline on both runs at 2 kHz is taken off by the twin} -body {
+    set drift [scale_variant slow_drift 5e-4 [abc::impulse 60] 1.0 {apply {{k t} {expr {0.005 * $k}}}}]
+    lassign [post scale {*}[scale_args $fast $drift] -twincol v(twin)] code stdout
+    lassign [post scale {*}[scale_args $fast $drift]] code2 stdout2
+    list $code [scale_figures $stdout] $code2 [lindex [scale_figures $stdout2] 0]
+} -result {0 {0.000 0.000} 0 9.180}
+test cli-scale-no-window {the IR error without its read window fails without a figure} -body {
+    set arguments [scale_args $fast $slow]
+    set at [lsearch $arguments -search]
+    lassign [post scale {*}[lreplace $arguments $at [expr {$at + 1}]]] code stdout quiet
+    list [expr {$code != 0}] $stdout $quiet
+} -result {1 {} 0}
+test cli-scale-zero-height {a pulse height of zero fails without a figure} -body {
+    set arguments [scale_args $fast $slow]
+    lset arguments [expr {[lsearch $arguments -u] + 1}] 0
+    lassign [post scale {*}$arguments] code stdout quiet
+    list [expr {$code != 0}] $stdout $quiet
+} -result {1 {} 0}
 
 foreach case {missing empty garbled columns} {
     test cli-scale-$case "scale on a $case file: non-zero exit, message, no figure" -body {
