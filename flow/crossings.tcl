@@ -87,22 +87,28 @@ foreach bench $benches {
         if {$bench eq "ir10k"} { set runs [linsert $runs 0 $bench $name] } else { lappend runs $bench $name }
     }
 }
-set running {}
+set running 0
 set status [dict create]
-# waits for the oldest run; close fails when signoff sim exits non-zero
-proc wait_one {} {
+# each run's output goes to its log as it comes; at its end close gives its exit status
+proc collect {channel log key} {
     global running status
-    lassign [lindex $running 0] channel key
-    set running [lrange $running 1 end]
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
     dict set status $key [catch {close $channel}]
+    close $log
+    incr running -1
 }
 foreach {bench name} $runs {
-    if {[llength $running] >= $jobs} wait_one
+    while {$running >= $jobs} { vwait running }
     set out $dir/$bench.$name
     file delete -force $out
-    lappend running [list [open "|signoff sim $config $bench --corner $name --out $out >& $out.log" w] $bench.$name]
+    set channel [open "|signoff sim $config $bench --corner $name --out $out 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel [open $out.log w] $bench.$name]
+    incr running
 }
-while {[llength $running]} wait_one
+while {$running > 0} { vwait running }
 
 foreach bench $benches {
     set names_at [dict get $at $bench]
