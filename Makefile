@@ -12,7 +12,8 @@ all: doc/ir10k_tt.png
 # signoff sim exits 1 on a missed row as well as on a run that gave no figure: the plot
 # follows a run that printed its IR error, whatever rows it missed
 IR_VALUES := build/signoff/bielet.sim.ir10k/spec/values.csv
-ir10k $(IR_RUN)/ir10k.txt:
+# the filter simulates the drawn cores' extraction, so their layouts come first
+ir10k $(IR_RUN)/ir10k.txt: | layout
 	@status=0; $(SIGNOFF) sim signoff/bielet.toml ir10k --corner tt || status=$$?; \
 	if [ $$status -ne 0 ]; then \
 		grep -Eq '^ir_error_typ,tt,[-+0-9.eE]+,' $(IR_VALUES) || \

@@ -239,9 +239,11 @@ Found in this revision
    * - F3
      - One drawn core could not stand in for the ladder's five sizes.
      - serious
-     - Five drawn cells sgc_core1 to sgc_core5 (ip/sgc_cores.spice). The full-IP benches still
-       take their schematics: on the extractions the trapezoidal rule rings (F4).
-     - signoff/core.toml (DRC, LVS, core_pedestal, the LVS fault); ``extracted_ip`` pending.
+     - Five drawn cells sgc_core1 to sgc_core5 (ip/sgc_cores.spice). signoff/bielet.toml gives
+       each its layout, so every bench that takes a core simulates its extraction (after F4 and
+       F6).
+     - signoff/core.toml (DRC, LVS, core_pedestal, the LVS fault); ir10k, scale, powerup and the
+       model bench on the extracted cores in signoff/bielet.toml.
    * - F4
      - The trapezoidal rule rang point to point on stiff nodes once the step grew: a slot lost
        in scale's 2 kHz run at 27 C (10 us steps), tap currents read 0.6% off on the schematic and
@@ -254,7 +256,8 @@ Found in this revision
        (flop b took its D 4.3 ns after the edge while p2 rose on the extracted load), which the
        logic's buffered outputs of R24 mend (every slot kept on the extracted cores, signoff sim
        of 990ce01).
-     - ``peak_ratio`` (scale), ``tap_gains`` (taps); ``extracted_ip`` pending; doc/failures.md.
+     - ``peak_ratio`` (scale), ``tap_gains`` (taps), ``ir_error_typ`` and ``ir_error`` on the
+       extracted cores; doc/failures.md.
    * - F5
      - powerup on the extracted cores: single periods drew 2 to 15% more supply charge, in the
        wake comparator, whose switch nodes came back up on ith/8 through the output nand's
@@ -352,8 +355,11 @@ Review of the second landing (R20 to R31)
      - At ss_cold the whole response sits 6.6% low; no bench measures the in-cell's or
        out-cell's gain.
      - serious
-     - Not built yet: the iocell bench.
-     - ``iocell`` pending.
+     - The iocell bench found the trim legs' switches leaking the tail at ss_cold (-2.65% and
+       -3.97%); their cascode gates now go to vdd when a leg is off and the in-cell's legs are
+       9/8 of their count (doc/failures.md).
+     - ``iocell_gain``, ``iocell_chop``, ``iocell_trim_step`` (iocell, every corner);
+       ``ir_error`` at ss_cold.
    * - R31
      - IR error is read at 10 kHz alone; a run at a lower clock read 3.6% low.
      - serious
