@@ -1,10 +1,11 @@
-# tclsh flow/crossings.tcl ?-j N? ?BENCH ...?
+# tclsh flow/crossings.tcl ?-j N? ?-report? ?BENCH ...?
 # Each block's shortest bench once at the crossings of the specification's ranges that the
 # signoff corners leave out, and the whole IP (ir10k) at the skewed processes at the lowest
 # supply and 70 C (R24), in a configuration written to build/crossings (the project's own
 # benches and cells, with the cores as signoff/bielet.toml gives them, the locked corners and
 # these), then every printed "name = number" of each run into doc/crossings.md. -j N runs N
-# benches at once, one ngspice thread each. Not part of CI.
+# benches at once, one ngspice thread each; -report writes doc/crossings.md again from the runs
+# already in build/crossings, with the commit and date they were made on. Not part of CI.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -33,6 +34,11 @@ if {[lindex $argv 0] eq "-j"} {
     set jobs [lindex $argv 1]
     set argv [lrange $argv 2 end]
     if {![string is integer -strict $jobs] || $jobs < 1} { error "-j needs a whole number, got '$jobs'" }
+}
+set report_only 0
+if {[lindex $argv 0] eq "-report"} {
+    set report_only 1
+    set argv [lrange $argv 1 end]
 }
 if {[llength $argv] > 0} { set benches $argv }
 foreach bench $benches {
@@ -63,8 +69,18 @@ set channel [open $config w]
 puts -nonewline $channel $text
 close $channel
 
-set commit [string trim [exec git rev-parse --short HEAD]]
-set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+# the commit and date of the runs, kept beside them for -report
+if {$report_only} {
+    set channel [open $dir/made_on.txt r]
+    lassign [read $channel] commit date
+    close $channel
+} else {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set channel [open $dir/made_on.txt w]
+    puts $channel "$commit $date"
+    close $channel
+}
 set lines [list "# Corner crossings" "" \
     "Each block's shortest bench, run once at the crossings of the supply, temperature, process and" \
     "passive ranges that the three signoff corners leave out, and the whole IP (ir10k) at the skewed" \
@@ -99,6 +115,7 @@ proc collect {channel log key} {
     close $log
     incr running -1
 }
+if {$report_only} { set runs {} }
 foreach {bench name} $runs {
     while {$running >= $jobs} { vwait running }
     set out $dir/$bench.$name
@@ -118,6 +135,9 @@ foreach bench $benches {
     foreach name $names_at {
         set out $dir/$bench.$name
         set log {}
+        if {$report_only && ![file readable $out.log]} {
+            error "-report: no run of $bench at $name in $dir"
+        }
         if {[file readable $out.log]} {
             set channel [open $out.log r]
             set log [read $channel]
@@ -126,8 +146,17 @@ foreach bench $benches {
         foreach line [split $log \n] {
             if {[regexp {^row .*, missed } $line]} { lappend missed "$bench at $name: $line" }
         }
+        # a row's own line may name an error figure (ir_error), so only the other lines are
+        # searched for an error
+        set other [join [lsearch -all -inline -not -regexp [split $log \n] {^row }] \n]
+        # -report has no exit status: a missed row, an error line or an empty log stands for a
+        # non-zero exit
+        if {$report_only} {
+            dict set status $bench.$name [expr {[regexp {missed} $log] || $log eq {}
+                || [regexp {not measured|no value|rror} $other]}]
+        }
         # a non-zero exit is an error unless the log shows only missed rows
-        if {[dict get $status $bench.$name] && ([regexp {not measured|no value|rror} $log] || ![regexp {missed} $log])} {
+        if {[dict get $status $bench.$name] && ([regexp {not measured|no value|rror} $other] || ![regexp {missed} $log])} {
             lappend failed "$bench at $name"
         }
         # a bench with a post prints its figures in post.log

@@ -56,13 +56,15 @@ XDF3 df_m df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XDF4 dec_fall df_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current-starved inverters: nfet switch against an ith/8 pull-up, so a decision node
-* resting mid-rail costs ith/8 at most
-XSR swr dec_rise vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* resting mid-rail costs ith/8 at most. The switch is 2/1: at fs, 1.62 V, 70 C the decision
+* node rises only to 0.62 V, where a 0.42/1 switch held swr at 1.2 V against the keeper on a
+* slow input and out never rose (cmp_dc and ir10k there, doc/failures.md)
+XSR swr dec_rise vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSRP1 swr pbias sr1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSRP2 sr1 pbias sr2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSRP3 sr2 pbias sr3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSRP4 sr3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XSF swf dec_fall vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSF swf dec_fall vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSFP1 swf pbias sf1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSFP2 sf1 pbias sf2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XSFP3 sf2 pbias sf3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -487,3 +487,41 @@ With the fix, ir10k on the drawn cores read 1.695 / 7.505 / 2.327% at tt / ss_co
 2.119% at ss_cold with the bank's trim legs mended (iocell); idle_peak 0.1021 / 0.116 / 0.090 I_u
 (signoff sim ir10k of scratch configurations that take the extractions, 2026-12-23). bielet.toml
 now takes the drawn cores.
+
+## The wake comparator stuck at fs, 1.62 V, 70 C
+Seen: make crossings on 80ac49f ran ir10k at sf and fs at 1.62 V and 70 C (R24). Both kept
+every slot and met the IR limits (2.95% and 2.41%), but at fs the comparator was never high
+around the peak (cmp_peak 0, against 5 at sf). cmp_dc there (signoff sim on the crossings
+configuration) tripped on the slow positive ramp at 8.57 nA but never released on the falling
+one. Its nodes (a scratch copy of cmp_dc that saves them): after the trip dec_rise rose only to
+0.615 V, and swr stalled at 1.16 to 1.27 V, where XSR (0.42/1) sank no more than the keeper gave;
+swrb stayed low, so the keeper stayed on and out stayed low. On the closing input step the same
+gate voltage (0.627 V) took swr to 0 V: the node came down fast enough to turn the keeper off
+first. The filter's output rises by steps of one or two nA a period, so in ir10k it stalled too.
+Cause: slow PMOS and a low supply keep the decision node's high level low, fast NMOS at 70 C
+does not make up for it, and the keeper that snaps swr to vdd (the through-current fix) then
+latches the half-way state.
+Fix: XSR and XSF are 2/1. cmp_dc at tt, ss_cold, ff_hot and the eight crossings (the six of make
+crossings and sf and fs at 1.62 V and 70 C; signoff sim, 2026-12-23): both sides trip and
+release everywhere, trips +8.45 to +8.72 nA and -8.31 to -8.39 nA, hysteresis 0.41 to 0.57 nA,
+step delay 14.0 to 20.1 us (13.5 to 16.7 us at the three corners before), supply 103.6 to
+114.2 nA.
+
+## The 2 kHz response 6.7% from h
+Seen: scale now prints the IR error of its 2 kHz run over the read window k = 1 to 18: 6.66%
+at 27 C and 6.63% at 70 C, against 1.06% and 0.85% for its 10 kHz run over the same window
+(signoff sim scale at tt on 9e3176b, extracted cores). Sample by sample the 2 kHz response falls
+away from the 10 kHz one by about 0.6% a period (0.9649 to 0.8962 of h over k = 1 to 16, against
+0.9728 to 0.9806), at either temperature.
+Found so far: loop4 (one schematic core in its own loop) at T = 500 us reads 0.99387 a period
+against 0.99825 at 100 us, with the same figure at reltol 1e-5 and at the full-IP decks'
+settings (0.99394), and at 0 C, 27 C and 70 C (0.99374, 0.99387, 0.99393; 0.99448 at ss_cold,
+0.99247 at ff_hot). So the loss is the circuit's, grows with the hold time, and is not the
+junction leakage that droop measures, which would grow some tenfold from 27 to 70 C; zeroing
+the junction areas of every switch on the hold nodes left it at 0.99386 (scratch copy of
+sgc_mem). On the node waveforms (T = 500 us, tt) both hold nodes of a cell fall together during
+the hold, by 0.3 to 0.6 mV over 200 us, faster the higher the node sits (0.605 mV at 488 mV,
+0.304 mV at 403 mV; 12% more at 70 C), so the held difference loses about 0.3% a hold in
+proportion to the signal. Not mended yet: the next step is each device current into a hold node
+(the pair gates' 0.85 pF of gate capacitance to their tail and well, and what moves that node
+during the hold). ir_2k stays pending with these figures; ir_2k_hot (8%) is met.
