@@ -5,6 +5,11 @@ Current gain of one core's two memory cells in one period, loop open, quad tails
 * held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
 * by 0.3% a period; benches/loop4.sp)
 .options reltol=1e-5
+* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
+* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
+* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
+* (doc/failures.md)
+.options gmin=1e-15
 .param T=100u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -8,6 +8,11 @@ Four-period loop gain of one core in its own loop, real phases and exchange
 * default reltol (1e-3) the integration error alone moved the loop gain by 0.3% a period
 * (gear and trapezoidal disagreed); at 1e-5 it agrees within 0.01% with a 0.2 us step and gear
 .options reltol=1e-5
+* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
+* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
+* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
+* (doc/failures.md)
+.options gmin=1e-15
 .param T=100u t0=1000u iu=40n
 
 vdd vdd 0 pwl(0 0 100u {vdd})

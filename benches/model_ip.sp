@@ -11,6 +11,11 @@ Bielet impulse response to k = 15 at a 10 kHz sample clock, with its pulse-free 
 .options klu
 * xmu 0.49 as in ir10k: the trapezoidal rule with a trace of backward Euler
 .options xmu=0.49
+* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
+* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
+* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
+* (doc/failures.md)
+.options gmin=1e-15
 .param tramp=100u
 .param T=100u tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=8 iu=40n upulse={0.4*iu}
 * pulse_on: 0 for the twin, 1 for the pulse run

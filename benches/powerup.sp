@@ -13,6 +13,11 @@ Bielet power-up from a 100 us supply ramp, clock at 10 kHz
 * xmu 0.49: the trapezoidal rule with a trace of backward Euler, which damps its point-to-point
 * ringing on the logic's nodes and on the extraction's stiff nodes (doc/failures.md)
 .options xmu=0.49
+* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
+* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
+* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
+* (doc/failures.md)
+.options gmin=1e-15
 .param tramp=100u
 .param T=100u tclk={T/8} iu=40n trst=500u
 .csparam tstart={tramp}

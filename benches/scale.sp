@@ -17,6 +17,11 @@ Bielet peak time at 10 kHz and at 2 kHz sample clocks, with pulse-free twins
 * xmu 0.49: the trapezoidal rule with a trace of backward Euler, which damps its point-to-point
 * ringing on the logic's nodes and on the extraction's stiff nodes (doc/failures.md)
 .options xmu=0.49
+* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
+* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
+* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
+* (doc/failures.md)
+.options gmin=1e-15
 .param tramp=100u
 .param T={Tfast} tclk={T/8} trst=500u t0={trst+1.5*tclk} k0=4 nread=18 iu=40n upulse={0.4*iu}
 + tread={T/100}

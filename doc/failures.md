@@ -524,4 +524,14 @@ the hold, by 0.3 to 0.6 mV over 200 us, faster the higher the node sits (0.605 m
 0.304 mV at 403 mV; 12% more at 70 C), so the held difference loses about 0.3% a hold in
 proportion to the signal. Not mended yet: the next step is each device current into a hold node
 (the pair gates' 0.85 pF of gate capacitance to their tail and well, and what moves that node
-during the hold). ir_2k stays pending with these figures; ir_2k_hot (8%) is met.
+during the hold). ir_2k_hot (8%) was met.
+Cause found (same day): ngspice's gmin. The simulator puts gmin (1e-12 S by default) beside
+every pn junction, some 10 of them on each hold node, so each node leaks towards the junctions'
+far sides (vss for the nfets, vdd for the pfets) at a rate set by its own voltage, whatever the
+temperature. The same loop4 decks at gmin 1e-15: 0.99936 a period at 100 us and 0.99886 at
+500 us (against 0.99825 and 0.99387). Fix: every deck that holds a state (ir10k, scale,
+model_ip, powerup, loop4, droop, pedestal, gain, loop) runs at gmin 1e-15. The same conductance
+had set loop_gain_typ's shortfall, which three recorded attempts on the circuit had not closed:
+loop4 on the drawn core 2 at gmin 1e-15 reads 0.99936 / 1.00038 / 0.99870 at tt / ss_cold /
+ff_hot, sigma over mean 0.078% on 30 seeds, and droop falls to 0.113 / 0.119 / 0.075% (signoff
+sim, 2026-12-23).
