@@ -10,11 +10,6 @@ Phase margin and step settling of the memory cell's A transconductor in its own 
 * held states are charges: trapezoidal at reltol 1e-5 (the default 1e-3 moved loop4's gain
 * by 0.3% a period; benches/loop4.sp)
 .options reltol=1e-5
-* gmin 1e-15: ngspice's default puts 1e-12 S beside every pn junction, some 10 pS on each hold
-* node, which sank a held pair by 0.3 to 0.6 mV over a 200 us hold and took 0.5% a period off
-* one core's loop gain at 2 kHz (0.1% at 10 kHz): a conductance the devices do not have
-* (doc/failures.md)
-.options gmin=1e-15
 .param iu=40n phi=0
 
 vdd vdd 0 {vdd}

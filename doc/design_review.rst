@@ -278,6 +278,25 @@ Found in this revision
        faces one open switch to in and one to vcm; the clear ties the pair to vcm.
      - loop4 on each drawn core (doc/failures.md), ``core_pedestal`` (signoff/core.toml),
        ``ir_error_typ`` and ``ir_error`` on the extracted cores.
+   * - F7
+     - At fs, 1.62 V, 70 C the wake comparator's decision node rose only to 0.615 V; its
+       0.42/1 switch then held swr at 1.2 V against the keeper on a slowly rising input, so
+       out never rose (ir10k at x_fs_hot: comparator high at none of the five read instants
+       around the peak; cmp_dc there: no release).
+     - serious
+     - XSR and XSF 2/1: cmp_dc trips and releases at the three corners and the eight
+       crossings (+8.45 to +8.72 nA, -8.31 to -8.39 nA, step delay 14.0 to 20.1 us).
+     - ``wake_on_pulse`` (ir10k, every corner); cmp_dc and ir10k in make crossings;
+       doc/failures.md.
+   * - F8
+     - ngspice's gmin (1e-12 S beside every pn junction) drained each hold node at some
+       picoamperes: loop4 lost 0.17% a period at 10 kHz and 0.61% at 2 kHz, whatever the
+       temperature, which had set loop_gain_typ's shortfall after three attempts on the
+       circuit, and the 2 kHz response read 6.66% from h.
+     - serious
+     - Every deck that holds a state runs at gmin 1e-15 (loop4 0.99936 a period at 10 kHz
+       and 0.99886 at 2 kHz on the same decks).
+     - ``loop_gain_typ``, ``loop_gain``, ``ir_2k``, ``droop``; doc/failures.md.
 
 Review of the second landing (R20 to R31)
 -----------------------------------------
@@ -322,10 +341,13 @@ Review of the second landing (R20 to R31)
        nodes with a half-nanosecond step across b's D; Gear-2 and trtol = 1 kept every slot;
        the real margin is 1.6 ns). Every output line now has its own buf_4, a clkbuf_4 drives
        the flops' clocks, and the full-IP decks run xmu 0.49. On the extracted cores the whole
-       IP then keeps every slot at the three corners (signoff sim ir10k of 990ce01).
+       IP then keeps every slot at the three corners (signoff sim ir10k of 990ce01), and at sf
+       and fs at 1.62 V and 70 C (make crossings on 80ac49f: IR error 2.95% and 2.41%), where the
+       wake comparator stuck at fs (F7).
      - ``ctrl_slots`` and ``ctrl_exchange`` (ctrl_phases with the lines' switch gates, every
-       corner); ir10k, scale and powerup check p2 at every read instant, on the extracted
-       cores; doc/failures.md.
+       corner and the eight crossings); ir10k, scale and powerup check p2 at every read
+       instant, on the extracted cores; ir10k at x_sf_hot and x_fs_hot in make crossings
+       (doc/crossings.md); doc/failures.md.
    * - R25
      - The 0.7% tap budget left out the exchange residual and the nominal error.
      - serious
@@ -363,5 +385,8 @@ Review of the second landing (R20 to R31)
    * - R31
      - IR error is read at 10 kHz alone; a run at a lower clock read 3.6% low.
      - serious
-     - Not built yet: scale prints the 2 kHz run's IR error.
-     - ``ir_2k`` pending.
+     - scale prints the IR error of each clock's run over its read window (k = 1 to 18). The
+       2 kHz run read 6.66% at 27 C: the held pairs sank during the hold through ngspice's
+       gmin (1e-12 S beside every junction), a loss that grew with the hold time and not with
+       temperature. The decks that hold a state run at gmin 1e-15 (F8).
+     - ``ir_2k`` (4% at 27 C) and ``ir_2k_hot`` (8% at 70 C), scale; doc/failures.md.

@@ -23,24 +23,24 @@ clock: the sample rate fs is 2 to 10 kHz and `clk` runs at 8 fs. It runs from 1.
 
 ## Results
 
-Schematic figures, before trim at mid-scale code 4, bias from the bank and logic from its kit-cell
-netlist in every full-IP bench. The five integrator cores are drawn (layout/sgc_core.tcl, below) and
-pass DRC, LVS and core_pedestal extracted in `signoff run signoff/core.toml`, but the full-IP and
-block benches of bielet.toml still simulate their schematics (`extracted_ip` in signoff/pending).
-With the logic's output lines buffered, the whole IP on the extracted cores keeps every slot at
-the three corners, but its IR error is 4.37 / 10.14 / 4.74% at tt / ss_cold / ff_hot (signoff sim
-ir10k of 990ce01, 2026-12-23; doc/failures.md). The datasheet, with the extracted figures, the
-control interface's timing and the error budget, is [doc/datasheet.md](doc/datasheet.md).
+Figures before trim at mid-scale code 4, with the bias from the bank and the logic from its
+kit-cell netlist in every full-IP bench. The five integrator cores are drawn (layout/sgc_core.tcl,
+below): signoff/bielet.toml gives each its layout, so every bench that takes a core simulates its
+C-only extraction, and `signoff run signoff/core.toml` checks the drawn cores alone (DRC, LVS,
+core_pedestal). The datasheet, with the control interface's timing and the error budget, is
+[doc/datasheet.md](doc/datasheet.md).
 
-Every figure in the table is from one run: `.ci/run` (`make test`) on a clean clone of a9bde42,
-started at 05:21 UTC on 2026-12-23, whose `signoff run signoff/bielet.toml` missed three rows:
-loop_gain_typ and model_agreement, listed in signoff/pending, and idle_peak at ff_hot (0.1029
-I_u), which the commit after it lists again. The full-IP decks run the twin as a second transient
-of the same circuit with the pulse off. Rows marked unmet stand in `signoff/pending` with their
-reasons. The crossings of the ranges are in doc/crossings.md (`make crossings` on 48164f7: every
-block meets its rows; ctrl_phases on the final netlist at every crossing, doc/failures.md), and IR
-error over eight mismatch draws in doc/mismatch.md (5.1 to 12.2% at tt, unmet: `ir_mismatch` in
-signoff/pending), beside the model's yield in doc/model_yield.md.
+Every figure in the table is from one run: `.ci/run` (`make test`) on a clean clone of 0432fea,
+started at 14:13 UTC on 2026-12-23 (CI_SUMMARY). The full-IP decks run the twin as a second
+transient of the same circuit with the pulse off, and every deck that holds a state runs at
+gmin 1e-15 (doc/failures.md, "The 2 kHz response 6.7% from h"). Rows marked unmet stand in
+`signoff/pending` with their reasons. The crossings of the ranges are in doc/crossings.md (`make
+crossings` on 80ac49f: every block meets its rows at the six crossings; the whole IP keeps every
+slot at sf and fs at 1.62 V and 70 C with IR errors of 2.95% and 2.41%, but at fs its comparator
+stayed low around the peak; with the comparator mended since, ir10k there reads 2.41% and 4 of 5
+read instants high, doc/failures.md), and IR error over eight mismatch draws in doc/mismatch.md
+(5.1 to 12.2% at tt on 48164f7's circuits, unmet: `ir_mismatch` in signoff/pending), beside the
+model's yield in doc/model_yield.md.
 
 ![impulse response at tt](doc/ir10k_tt.png)
 
@@ -90,15 +90,17 @@ make              # full-IP impulse response at the typical corner, plot in doc/
 make layout       # the five drawn cores (Magic), build/layout/sgc_core1..5.gds
 make test         # tcltest, the logic netlist check, the layouts, then signoff run on every configuration
 make ctrl-flow    # the control logic through the stock OpenROAD flow, build/ctrl_flow
-make crossings    # each block's shortest bench at the crossings of the ranges, doc/crossings.md
+make crossings    # each block's shortest bench at the crossings, ir10k at sf and fs at 1.62 V, 70 C, doc/crossings.md
 make ir-mismatch  # ir10k over 8 fixed mismatch seeds at tt, doc/mismatch.md
 make model-yield  # the model's IR-error yield over 1000 draws a pulse phase at tt, doc/model_yield.md
 ```
 
 The last three are records, not part of CI. `make` runs ir10k at tt, the twin and then the pulse
-run, each a 70-period transient of the whole IP on one ngspice thread: about an hour on this
-machine with the extracted cores. `signoff sim` exits 1 when a row is missed as well as when a
-run fails, so `make` draws the plot whenever the run printed its IR error, and stops otherwise.
+run, each a 70-period transient of the whole IP on one ngspice thread, after Magic has drawn the
+cores: `make` on a fresh clone of f55c9a3 took 65 minutes wall and 64 CPU-minutes on this
+machine (2026-12-23, beside other runs). `signoff sim` exits 1 when a row is missed as well as
+when a run fails, so `make` draws the plot whenever the run printed its IR error (that run
+missed idle_peak and drew it), and stops otherwise.
 
 `make test` is what CI runs (`.ci/run` installs the Debian packages it uses first). A single bench
 at one corner runs with `signoff sim signoff/bielet.toml BENCH --corner tt`.
@@ -158,7 +160,7 @@ state; after a pulse it leaves a first-order error that depends on the pulse's p
 | transconductor | ip/sgc_gm.spice | regular-Vt PMOS pair in weak inversion on its own well (body on the tail), W by its tail count, lvt L = 1.2 cascodes on vcm, NMOS cascode mirror of series 0.6/20 units |
 | memory | ip/sgc_mem.spice | two identical transconductors that exchange the A and B roles on `ex`, S1 and S2 (identical transmission gates), MIM hold caps, clear switch |
 | integrator | ip/sgc_core.spice | local quad (one diode, held at the tails' voltage, and four identical tails), mem1 (p1, ex1), mem2 (p2, ex2, its B is the loop tap), taps up, dn, y |
-| ladder cores | ip/sgc_cores.spice, layout/sgc_core.tcl | sgc_core1 to sgc_core5: the integrator at the ladder's five sizes, each drawn in Magic from the kit's generators; extracted in signoff/core.toml, schematic in bielet.toml (`extracted_ip` pending) |
+| ladder cores | ip/sgc_cores.spice, layout/sgc_core.tcl | sgc_core1 to sgc_core5: the integrator at the ladder's five sizes, each drawn in Magic from the kit's generators; extracted in signoff/core.toml and in every bench of bielet.toml that takes them |
 | gain cell | ip/sgc_iocell.spice | continuous A to B cell with B's inputs crossed by `ch`, each role two transconductors in parallel |
 | ladder | ip/sgc_ladder.spice | five cores, in-cell (16 units, gain 1), out-cell (gain 19/11), wired from the counted A, B, C |
 | bias bank | ip/sgc_bias.spice | I_u = 40 nA reference, counted unit arrays on lines of I_u/8, I_u/24, I_u/32 and I_u/40, cascoded outputs, trims, vcm (moderate-inversion replica, ~0.45 V) and vcn replicas, start-up |

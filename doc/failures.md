@@ -505,7 +505,9 @@ Fix: XSR and XSF are 2/1. cmp_dc at tt, ss_cold, ff_hot and the eight crossings 
 crossings and sf and fs at 1.62 V and 70 C; signoff sim, 2026-12-23): both sides trip and
 release everywhere, trips +8.45 to +8.72 nA and -8.31 to -8.39 nA, hysteresis 0.41 to 0.57 nA,
 step delay 14.0 to 20.1 us (13.5 to 16.7 us at the three corners before), supply 103.6 to
-114.2 nA.
+114.2 nA. ir10k at fs, 1.62 V, 70 C with the mend (signoff sim on the crossings configuration,
+decks at the default gmin): the comparator high at 4 of the 5 read instants around the peak, IR
+error 2.407%, idle twin peak 0.095 I_u. powerup with the mend: 400 us at tt, 200 us at ff_hot.
 
 ## The 2 kHz response 6.7% from h
 Seen: scale now prints the IR error of its 2 kHz run over the read window k = 1 to 18: 6.66%
@@ -522,16 +524,19 @@ the junction areas of every switch on the hold nodes left it at 0.99386 (scratch
 sgc_mem). On the node waveforms (T = 500 us, tt) both hold nodes of a cell fall together during
 the hold, by 0.3 to 0.6 mV over 200 us, faster the higher the node sits (0.605 mV at 488 mV,
 0.304 mV at 403 mV; 12% more at 70 C), so the held difference loses about 0.3% a hold in
-proportion to the signal. Not mended yet: the next step is each device current into a hold node
-(the pair gates' 0.85 pF of gate capacitance to their tail and well, and what moves that node
-during the hold). ir_2k_hot (8%) was met.
+proportion to the signal. ir_2k_hot (8%) was met.
 Cause found (same day): ngspice's gmin. The simulator puts gmin (1e-12 S by default) beside
 every pn junction, some 10 of them on each hold node, so each node leaks towards the junctions'
 far sides (vss for the nfets, vdd for the pfets) at a rate set by its own voltage, whatever the
 temperature. The same loop4 decks at gmin 1e-15: 0.99936 a period at 100 us and 0.99886 at
 500 us (against 0.99825 and 0.99387). Fix: every deck that holds a state (ir10k, scale,
-model_ip, powerup, loop4, droop, pedestal, gain, loop) runs at gmin 1e-15. The same conductance
+model_ip, powerup, loop4, droop, pedestal, gain) runs at gmin 1e-15. The loop bench (phase margin
+and a step's settling, nothing held across a hold) stays at the default: at gmin 1e-15 its AC run
+found no crossover at tt (.ci/run of 0432fea, signoff sim), and at the default it reads 71.6 to
+79.8 deg and at most 0.0022% at the three corners (signoff sim, 2026-12-23). The same conductance
 had set loop_gain_typ's shortfall, which three recorded attempts on the circuit had not closed:
 loop4 on the drawn core 2 at gmin 1e-15 reads 0.99936 / 1.00038 / 0.99870 at tt / ss_cold /
 ff_hot, sigma over mean 0.078% on 30 seeds, and droop falls to 0.113 / 0.119 / 0.075% (signoff
-sim, 2026-12-23).
+sim, 2026-12-23). scale at 27 C at gmin 1e-15: IR error 1.553% at 2 kHz and 0.403% at 10 kHz
+over the read window, peak_ratio 4.987 (signoff sim of 0432fea); ir10k at tt 1.55% (1.698%
+before), idle twin peak 0.1039 I_u.
