@@ -97,38 +97,39 @@ that cannot be judged yet says why.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| ir_error_typ | impulse-response NRMS error at 10 kHz, k = 1 to 60, % | 4 at tt | **4.37, not met** | | | extracted | A |
-| ir_error | the same at every corner, % | 8 | 4.37 | **10.14, not met** | 4.74 | extracted | A |
-| peak_ratio | peak time at 2 kHz over peak time at 10 kHz, at 27 C and 70 C | 4.75 to 5.25 at tt | 4.962 at 27 C, 4.961 at 70 C | | | extracted | B |
-| pedestal | held-current change when S1 opens, holds at -0.5, 0, +0.5 of cell bias, magnitude, % of cell bias | 1 | 0.212, 0.196, 0.256 | 0.106, 0.113, 0.405 | 0.098, 0.030, 0.071 | extracted | C |
-| droop | change of the held current over a 250 us hold at 2 kHz and 70 C, % of cell bias | 2 | 0.153 | 0.073 | 0.362 | extracted | C |
-| gain_sigma | memory-cell gain, sigma over mean, 30 fixed seeds at tt, % | 2 | 1.00 | | | schematic | G |
-| power | supply power at 10 kHz, idle average over 50 whole periods, uW | 7 at tt | 3.05 | 2.71 | 3.24 | extracted | A |
-| power_stretch | the same, stretch row (gates nothing), uW | 3 at tt | **3.05, not met** | | | extracted | A |
-| loop_stability | phase margin of the memory cell's input transconductor, S1 open and closed, deg | at least 60 | 78.7, 71.6 | 78.6, 72.1 | 79.8, 71.6 | schematic | G |
-| powerup | from the end of a 100 us supply ramp until each period's supply charge stays within 2% of its final value, us | 1000 | 400 | 500 | 400 | extracted, rst_n low 400 us after the ramp | M |
-| model_agreement | impulse peak of the real-number model against the transistors, magnitude, % | 5 | 1.08 | **8.47, not met** | 0.64 | model against extracted cores | I |
+| ir_error_typ | impulse-response NRMS error at 10 kHz, k = 1 to 60, % | 4 at tt | 1.55 | | | extracted | V |
+| ir_error | the same at every corner, % | 8 | 1.55 | 2.63 | 1.23 | extracted | V |
+| peak_ratio | peak time at 2 kHz over peak time at 10 kHz, at 27 C and 70 C | 4.75 to 5.25 at tt | 4.987 at 27 C, 4.986 at 70 C | | | extracted | V |
+| ir_2k, ir_2k_hot (own) | IR error of the 2 kHz run over k = 1 to 18, at 27 C and 70 C, % | 4 at 27 C, 8 at 70 C | 1.55, 1.54 | | | extracted | V |
+| pedestal | held-current change when S1 opens, holds at -0.5, 0, +0.5 of cell bias, magnitude, % of cell bias | 1 | 0.021, 0.015, 0.005 | 0.012, 0.001, 0.011 | 0.042, 0.043, 0.015 | extracted | V |
+| droop | change of the held current over a 250 us hold at 2 kHz and 70 C, % of cell bias | 2 | 0.113 | 0.119 | 0.075 | extracted | S |
+| gain_sigma | memory-cell gain, sigma over mean, 30 fixed seeds at tt, % | 2 | 1.06 | | | schematic | S |
+| power | supply power at 10 kHz, idle average over 50 whole periods, uW | 7 at tt | 2.91 | 2.69 | 3.59 | extracted | V |
+| power_stretch | the same, stretch row (gates nothing), uW | 3 at tt | 2.91 | | | extracted | V |
+| loop_stability | phase margin of the memory cell's input transconductor, S1 open and closed, deg | at least 60 | 78.7, 71.6 | 77.9, 71.9 | 79.8, 71.6 | schematic | L |
+| powerup | from the end of a 100 us supply ramp until each period's supply charge stays within 2% of its final value, us | 1000 | 400 | 400 | 200 | extracted, rst_n low 400 us after the ramp | V |
+| model_agreement | impulse peak of the real-number model against the transistors, magnitude, % | 5 | 0.99 | 0.27 (run R, default gmin) | 0.64 (run I) | model against extracted cores | S |
 | model_dynamic_range | dynamic range on the model, noise estimated from .noise, stretch row, dB | 40 at tt | **23.9, not met** (estimate; 25.0 and 23.2 at the others) | | | model | I |
 | ctrl_bench | failed checks of the logic's self-checking bench around the model, Icarus | 0 | 0 of 13 | | | RTL and model | N |
 | ctrl_reset | unknown outputs after reset, Icarus | 0 | 0 of 117 | | | RTL | N |
 | ctrl_route | violations after detailed routing, stock OpenROAD flow, sky130hd | 0 | 0 | | | kit cells | F |
 | ctrl_setup_slow, ctrl_hold_slow | worst setup and hold slack at the slow corner (ss_100C_1v60), 5% derate, ns | at least 0 | 9.14, 0.85 | | | kit cells | F |
 | ctrl_setup_fast, ctrl_hold_fast | worst setup and hold slack at the fast corner (ff_n40C_1v95), 5% derate, ns | at least 0 | 9.73, 0.23 | | | kit cells | F |
-| tap_gains (own) | largest error of a tap's gain against its tail count, five cores, bank tails, % | 0.5 | 0.359 | 0.271 | 0.309 | extracted | C |
+| tap_gains (own) | largest error of a tap's gain against its tail count, five cores, bank tails, % | 0.5 | 0.359 (run T) | 0.271 (run X) | 0.309 (run C, 990ce01) | extracted | T |
 | iocell_gain (own) | largest error of the in-cell's and the out-cell's gain against its count (1 and 19/11), either chop state, mid-scale code, bank tails, DC, % | 0.5 | 0.370 | 0.371 | 0.382 | schematic | P |
 | iocell_chop (own) | largest difference of a gain cell's gain between its two chop states, % of gain | 0.2 | 0.009 | 0.011 | 0.010 | schematic | P |
 | iocell_trim_step (own) | worst error of a gain step between adjacent trim codes against 0.025 of the mid-scale gain, both cells and chop states, % of gain | 0.25 | 0.145 | 0.187 | 0.133 | schematic | P |
-| loop_gain_typ, loop_gain (own) | per-period gain of one core in its own loop, exchange running | 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere | **0.99863, not met** | 0.99968 | 0.99801 | schematic | G |
-| loop_gain_spread (own) | the same under mismatch, sigma over mean, 30 seeds at tt, % | 0.1 | 0.063 | | | schematic | G |
+| loop_gain_typ, loop_gain (own) | per-period gain of one core in its own loop, exchange running | 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere | 0.99936 | 1.00038 | 0.99870 | extracted core 2 | V |
+| loop_gain_spread (own) | the same under mismatch, sigma over mean, 30 seeds at tt, % | 0.1 | 0.078 | | | extracted core 2 | V |
 | loop_settling (own) | summing-node error 37.5 us after a step of 0.5 I_u, S1 closed, % | 0.05 | 0.002 | 0.003 | 0.002 | schematic | G |
 | bank_start_vcm, bank_start_vcn (own) | vcm and vcn after starts from 0 V and from vdd against the ramp, mV | 20 | 0.005, 0.009 | 0.091, 0.008 | 0.002, 0.017 | schematic | G |
-| idle_peak (own) | idle twin's largest output at k = 1 to 60 after the clear, I_u | 0.1 | 0.093 | 0.097 | 0.090 | extracted | A |
-| idle_dc, idle_ripple (own) | idle twin's DC and fs/2 parts at k = 41 to 60, I_u | 0.05 | 0.0023, 0.0012 | 0.0015, 0.0013 | 0.0059, 0.0003 | extracted | A |
-| wake_on_pulse (own) | read instants of k = 9 to 13 with the comparator high | at least 1 | 4 of 5 | 3 of 5 | 4 of 5 | extracted | A |
-| quiet_when_idle (own) | read instants of the idle twin's 60 with the comparator high | 0 | 0 | 0 | 0 | extracted | A |
+| idle_peak (own) | idle twin's largest output at k = 1 to 60 after the clear, I_u | 0.1 | **0.104, not met** | **0.118, not met** | 0.092 | extracted | V |
+| idle_dc, idle_ripple (own) | idle twin's DC and fs/2 parts at k = 41 to 60, I_u | 0.05 | 0.0078, 0.0012 | 0.0092, 0.0014 | 0.0107, 0.0003 | extracted | V |
+| wake_on_pulse (own) | read instants of k = 9 to 13 with the comparator high | at least 1 | 4 of 5 | 4 of 5 | 5 of 5 | extracted | V |
+| quiet_when_idle (own) | read instants of the idle twin's 60 with the comparator high | 0 | 0 | 0 | 0 | extracted | V |
 | ctrl_slots, ctrl_exchange, ctrl_start, ctrl_wake, ctrl_enable (own) | mismatches against the slot table, 47 slots, and errors in start, wake and enable, each switch line loaded as in the ladder | 0 | 0 | 0 | 0 | kit cells at transistor level | E |
-| core_pedestal (core.toml) | pedestal of the drawn core alone, % of cell bias | 1 | 0.030 to 0.405 over the corners (0.405 at ss_cold) | | | extracted | H |
-| DRC, LVS (core.toml) | the five drawn cores | 0 errors, match | 0, 5 of 5 match | | | layout | H |
+| core_pedestal (core.toml) | pedestal of the drawn core alone, % of cell bias | 1 | 0.0022 to 0.042 over the corners (0.042 at ff_hot) | | | extracted | W |
+| DRC, LVS (core.toml) | the five drawn cores | 0 errors, match | 0, 5 of 5 match | | | layout | W |
 
 Wake comparator thresholds, measured without a limit (cmp_dc, schematic, run K): +8.57, +8.45 and
 +8.70 nA and -8.33, -8.31 and -8.37 nA at tt, ss_cold and ff_hot against a nominal ±8 nA
@@ -139,48 +140,45 @@ Own rows of signoff/pending that are not built yet, with the figures known so fa
 | item | planned row | figure so far |
 |---|---|---|
 | taps_spread | each tap's gain spread under mismatch, RMS of the 14 taps' errors, mean over 8 seeds at tt, at most 0.5% | 3.0% RMS (taps over 8 seeds at tt, design review R20); **not met** |
-| gain_sigma_cell | memory-cell gain sigma over mean at most 0.8% | 1.00% (run G); **not met** |
-| ir_2k | IR error of scale's 2 kHz run, 4% at 27 C and 8% at 70 C | not printed yet; a run at a lower clock read 3.6% low (design review R31) |
-| extracted_ip | the full IP on the extracted cores | runs A to D took the extracted cores; since 8b46d77 bielet.toml signs off the cores' schematics again, because on the extractions ir_error_typ and ir_error are missed |
+| gain_sigma_cell | memory-cell gain sigma over mean at most 0.8% | 1.06% (run S); **not met** |
 
 Mismatch is no row of the specification, but a typical die must meet its rows. Over 8 fixed
 mismatch draws of the whole IP at tt (make ir-mismatch, schematic, run J) the IR error was 5.1 to
 12.2% (mean 8.5%); the comparator stayed low around the peak in two draws and rose on the idle twin
 in three. **A typical die does not meet ir_error_typ** (signoff/pending, ir_mismatch).
 
-Not met on these runs, with their figures: ir_error_typ (4.37% at tt against 4%) and ir_error
-(10.14% at ss_cold against 8%) on the extracted cores, model_agreement (8.47% at ss_cold against
-5%) and loop_gain_typ (0.99863 against 0.999); the stretch rows power_stretch (3.05 uW against
-3 uW) and model_dynamic_range (23.9 dB against 40 dB, an estimate); the own rows gain_sigma_cell
-and taps_spread; and IR error under mismatch. Sign-off (signoff/bielet.toml) simulates the cores'
-schematics, on which ir_error_typ and ir_error are met (1.44 and 6.88% in run G), and lists the
-extracted figures under extracted_ip in signoff/pending. Against run G, the extracted cores raised
-the IR error at tt from 1.44 to 4.37% and at ss_cold from 6.88 to 10.14%; idle_peak, unmet there
-at tt and ff_hot (0.123 and 0.109 I_u), is met on them (0.093 and 0.090 I_u). With rst_n released
-by the supply ramp, powerup on the extracted cores read 1400 / 700 / 100 us (run D); the IP now
-requires rst_n low for 400 us after the ramp (run M).
+Not met on these runs, with their figures: idle_peak at tt and ss_cold (0.104 and 0.118 I_u
+against 0.1), the stretch row model_dynamic_range (23.9 dB against 40 dB, an estimate), the own
+rows gain_sigma_cell and taps_spread, and IR error under mismatch. Against the runs of 990ce01
+(A to D), three changes moved the figures: the memory cell drawn for its hold nodes (design
+review F6; IR error on the extracted cores from 4.37 / 10.14 / 4.74% to 1.70 / 7.51 / 2.33%), the
+bank's trim legs (iocell; ss_cold to 2.12%), and the decks at gmin 1e-15 (F8; 1.55 / 2.63 /
+1.23%, loop_gain_typ met, the 2 kHz run's IR error from 6.66% to 1.55%). With rst_n released by
+the supply ramp, powerup on the extracted cores read 1400 / 700 / 100 us (run D); the IP requires
+rst_n low for 400 us after the ramp.
 
 ## Typical curves
 
 ![impulse response at the three corners](datasheet_ir.png)
 
 Impulse response at 10 kHz, y[k]/u with the idle twin subtracted sample by sample, against
-h[k] = C (I+A)^(k-1) B, and its error y[k]/u - h[k] below (run A, cores extracted).
+h[k] = C (I+A)^(k-1) B, and its error y[k]/u - h[k] below (run V, cores extracted). Its flat gain
+against h is 1.008 / 1.014 / 1.002 and the shape after it 1.32 / 2.20 / 1.20%.
 
 ![response at 2 and 10 kHz against time in scale units](datasheet_scale.png)
 
 Response to the same one-period pulse at 10 kHz and at 2 kHz, y - twin in nA at each read
 instant, against the time since the pulse was sampled in scale units of 10 sample periods, at
-27 C and 70 C (run B, cores extracted). The key gives each first lobe's peak
+27 C and 70 C (run V, cores extracted). The key gives each first lobe's peak
 (a parabola through the three largest samples) and the peak-time ratio of 2 kHz to 10 kHz. The
-two temperatures lie within 0.1% of each other. The 2 kHz response's largest sample is 4.3% below
-the 10 kHz one's at both temperatures: the loss a period grows with the hold time, and scale does
-not print the 2 kHz IR error yet (ir_2k).
+two temperatures lie within 0.1% of each other, and the 2 kHz run lies 1.55% from h over its
+read window (0.40% at 10 kHz), since the decks no longer drain the hold nodes through the
+simulator's gmin (design review F8).
 
 ![pedestal against held level](datasheet_pedestal.png)
 
 Change of the held current when S1 opens against the held level, for holds at about -0.5, 0 and
-+0.5 of cell bias, one core a level, at the three corners (run C, cores extracted). The
++0.5 of cell bias, one core a level, at the three corners (run V, cores extracted). The
 specification's limit is 1% in magnitude.
 
 ![gain against trim code](datasheet_trim.png)
@@ -200,9 +198,8 @@ centroid, S1 and S2 mirrored about the hold pair, hold nodes shielded by grounde
 The curves are made by `make datasheet-plots` (meas/datasheet.tcl and doc/datasheet_*.gp) from
 a run folder in the `signoff run` layout, build/signoff/bielet/spec/BENCH/POINT, where POINT is a
 corner (tt) or a corner with its temperature (tt_temp_27). The plots above were made from the
-`signoff sim` folders of runs A, B and C in the work tree of 990ce01, with
-`tclsh meas/datasheet.tcl -ir10k build/signoff/bielet.sim.ir10k/spec/ir10k -scale build/signoff/bielet.sim.scale/spec/scale -pedestal build/scratch/blocks_x/spec/pedestal`,
-which also printed the flat gains and peaks quoted here.
+run folder of run V (`make datasheet-plots DATASHEET_RUN=<clone>/build/signoff/bielet`), which
+also printed the flat gains and peaks quoted here.
 
 ## Control interface
 
@@ -273,6 +270,11 @@ figure in this datasheet includes them (signoff/pending, ctrl_mask and ctrl_sync
 
 ## Error budget
 
+The tables below were made on the runs they name, before the memory cell was drawn for its hold
+nodes and before the decks ran at gmin 1e-15; on run V the measured totals are 1.55 / 2.63 /
+1.23%, the flat gain 1.008 / 1.014 / 1.002 and the shape after it 1.32 / 2.20 / 1.20%, and
+loop4 reads 0.99936 / 1.00038 / 0.99870 a period. The terms have not been mapped again.
+
 The impulse-response error is the NRMS of y[k]/u - h[k] over k = 1 to 60, with no fitted gain or
 delay. The table maps each source onto it twice: from its own bench's figure through the
 sensitivities of the architecture's section 2 (state-space arithmetic on the counted ladder),
@@ -336,14 +338,21 @@ not built yet (taps_spread).
 
 ## Runs
 
-Figures of the work tree of 990ce01 (2026-12-23) come from its newest runs; where no run of it
-exists for a row, the figure is the README's and names the run that the README names. Every run
-is one ngspice thread a point. signoff prints the netlist of runs A to E as "schematic", because
+Runs V, W, S, L, T, X and R are of this landing's tree (2026-12-23); runs A to Q are of 990ce01
+and the trees after it, for the rows and budget terms that still name them. Every run is one
+ngspice thread a point. signoff prints the netlist of the full-IP runs as "schematic", because
 the bank, the gain cells, the comparator and the logic have no layout; the five integrator cores
 in them are extracted (capacitance only), which this datasheet calls "extracted".
 
 | run | command | tree | view | figures |
 |---|---|---|---|---|
+| V | `.ci/run` on a clean clone, from 14:13 UTC 2026-12-23; its signoff run failed on the loop deck at tt (since back at the default gmin, run L) and was stopped before its faults and core.toml | 0432fea | extracted cores, gmin 1e-15 | ir10k, scale, powerup, loop4 and pedestal rows; the plots (`make datasheet-plots`) |
+| S | `signoff sim` of droop and gain (every corner) and model (tt), 13:48 to 14:40 UTC | 0432fea's decks | extracted cores, gmin 1e-15 | droop, gain_sigma, model_agreement at tt, model_dynamic_range |
+| L | `signoff sim` of loop at the three corners, 15:35 UTC | 5ef5ce8 | schematic, default gmin | loop_stability, loop_settling |
+| T | `signoff sim` of taps and bank_start at tt, 15:40 UTC | 5ef5ce8 | extracted cores | tap_gains, bank_start at tt |
+| X | `make crossings`, 12:30 to 13:30 UTC (doc/crossings.md) | 80ac49f | extracted cores, default gmin | tap_gains and bank_start at ss_cold |
+| R | `signoff sim signoff/bielet.toml model --corner ss_cold`, from 12:07 UTC | 76a7934 (the circuits and decks of 75c8ed4) | extracted cores, default gmin | model_agreement at ss_cold |
+| W | `signoff run signoff/core.toml`, 12:38 UTC, SIGNOFF PASS, the layout fault caught by LVS | work tree of f55c9a3 (cores as drawn since ac63480) | extracted core alone | DRC, LVS, core_pedestal |
 | A | `signoff sim signoff/bielet.toml ir10k --corner tt,ss_cold,ff_hot -j 3`, 02:58 to 04:33 UTC 2026-12-23 | 990ce01 | extracted cores | IR error, power, idle, comparator rows; impulse-response plot; flat gain and shape (meas/datasheet.tcl) |
 | B | `signoff sim signoff/bielet.toml scale --corner tt -j 2`, 03:07 to 04:28 UTC | 990ce01 | extracted cores | peak_ratio; scale plot |
 | C | signoff sim of pedestal, droop and taps at tt, ss_cold and ff_hot on a scratch copy of bielet.toml (build/scratch/blocks_x), 03:01 to 03:17 UTC | 990ce01 | extracted cores; bank and the benches' load transconductors schematic | pedestal, droop, tap_gains; pedestal plot; the budget's tap, pedestal and droop terms |
