@@ -149,14 +149,15 @@ foreach bench $benches {
         # a row's own line may name an error figure (ir_error), so only the other lines are
         # searched for an error
         set other [join [lsearch -all -inline -not -regexp [split $log \n] {^row }] \n]
+        set error_line [regexp {not measured|no value|rror} $other]
+        set missed_row [regexp {missed} $log]
         # -report has no exit status: a missed row, an error line or an empty log stands for a
         # non-zero exit
         if {$report_only} {
-            dict set status $bench.$name [expr {[regexp {missed} $log] || $log eq {}
-                || [regexp {not measured|no value|rror} $other]}]
+            dict set status $bench.$name [expr {$missed_row || $log eq {} || $error_line}]
         }
         # a non-zero exit is an error unless the log shows only missed rows
-        if {[dict get $status $bench.$name] && ([regexp {not measured|no value|rror} $other] || ![regexp {missed} $log])} {
+        if {[dict get $status $bench.$name] && ($error_line || !$missed_row)} {
             lappend failed "$bench at $name"
         }
         # a bench with a post prints its figures in post.log
