@@ -18,6 +18,7 @@ Phase margin of every memory cell's A transconductor in its own loop, and step s
 * by 0.3% a period; benches/loop4.sp)
 .options reltol=1e-5
 .param iu=40n
+.csparam iu={iu}
 
 vdd vdd 0 {vdd}
 Xbias iu1 iu2 iu3 iu4 iu5 tup1 tdn1 ty1 tup2 tdn2 ty2 tup3 tdn3 ty3 tup4 tdn4 ty4 tup5 tdn5
@@ -197,7 +198,6 @@ let units[2] = 8
 let units[3] = 6
 let units[4] = 8
 let units[5] = 7
-let iu = 40e-9
 let v_dd = @vdd[dc]
 * s: 1 in p1 (mem1's S1 closed), 0 in p2 (mem2's)
 foreach s 1 0
@@ -253,6 +253,20 @@ foreach s 1 0
       end
     end
   end
+end
+* the replicas in a stated state for the transient (they share vcm and the bank with Xm):
+* no DC input, p1 (mem1's S1 closed, mem2 holding a zero)
+alter @vp1[dc] = v_dd
+alter @vp1b[dc] = 0
+alter @vp2[dc] = 0
+alter @vp2b[dc] = v_dd
+foreach k 1 2 3 4 5
+  alter @id1{$k}[dc] = 0
+  alter @id2{$k}[dc] = 0
+  alter rh1p$k = 1e18
+  alter rh1n$k = 1e18
+  alter rh2p$k = 1e9
+  alter rh2n$k = 1e9
 end
 tran 0.1u 640u 0 0.2u
 meas tran st0 find i(vop) at=19.5u

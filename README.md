@@ -227,7 +227,9 @@ parallel with 1 pF, `clk` and `rst_n` through 10 kOhm, the reference rising with
 the trims at code 4; the output joins the wake comparator's input through a 0 V probe. The decks
 write their read instants to a timing file from their own parameters, and the measurements read
 them from there. The impulse response is measured against a pulse-free twin of the same circuit
-in the same run, sample by sample, with no fitted gain or delay.
+in the same run, sample by sample, with no fitted gain or delay. The loop bench cuts each memory
+cell's A loop inside the cell, so it carries copies of sgc_mem (A's gate switch moved to the cut)
+and of the core's quad; `tests/benchcopy.test` holds them to `ip/`, device for device.
 
 The design review and its coverage are in [doc/design_review.rst](doc/design_review.rst); design
 failures met on the way are in [doc/failures.md](doc/failures.md).
