@@ -61,7 +61,7 @@ meas/plot_ir.tcl and doc/ir_plot.gp (the steps of `make`).
 | loop gain per period (own rows 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere) | | 0.99936 | 1.00038 | 0.99870 | C |
 | loop gain sigma over mean, 30 seeds, % (own row 0.1) | | 0.078 | | | C |
 | worst tap gain against its count, % (own row 0.5) | | 0.36 | 0.27 | not rerun | T, X |
-| memory-cell output error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.011 | 0.020 | 0.009 | Y |
+| memory-cell output error 37.5 us after a 0.5 I_u step, % (own row 0.05) | | 0.010 | 0.020 | 0.008 | Y |
 | memory cells' A-loop phase margin, worst of cores 1 to 3 and three DC inputs, S1 open and closed, deg | 60 | **49.8 (unmet)**, 63.0 | **49.7 (unmet)**, 64.3 | **50.2 (unmet)**, 62.2 | Y |
 | vcm, vcn after forced starts against the ramp, mV (own rows 20) | | 0.004, 0.009 | 0.092, 0.008 | not rerun | T, X |
 | power-up settling, rst_n low 400 us after the ramp, us | 1000 | 400 | 400 | 200 | C |
@@ -79,8 +79,7 @@ Runs (2026-12-23, one ngspice thread a run):
   signoff/core.toml. Figures read from its run folders (ir10k, scale, powerup, loop4, and the
   pedestal levels through `make datasheet-plots`).
 - S: `signoff sim` of droop, gain and model at the named corners on 0432fea's decks.
-- Y: `signoff sim` of loop at the three corners on eaf0fa9 (the circuits of 3507f6e; its deck cut
-  cores 1 to 5, and the figures are the worst of cores 1 to 3, which the deck now cuts), 2026-12-24.
+- Y: `signoff sim` of loop at the three corners on ae6d555 (the circuits of 3507f6e), 2026-12-24.
 - T: `signoff sim` of taps and bank_start at tt on 5ef5ce8.
 - X: `make crossings` on 80ac49f (its ss_cold column, a signoff corner; doc/crossings.md).
 - M: `signoff sim` of model at ss_cold on 76a7934 (the decks of 75c8ed4, before the gmin change).

@@ -121,7 +121,7 @@ that cannot be judged yet says why.
 | iocell_trim_step (own) | worst error of a gain step between adjacent trim codes against 0.025 of the mid-scale gain, both cells and chop states, % of gain | 0.25 | 0.145 | 0.187 | 0.133 | schematic | P |
 | loop_gain_typ, loop_gain (own) | per-period gain of one core in its own loop, exchange running | 0.999 to 1.001 at tt, 0.998 to 1.002 elsewhere | 0.99936 | 1.00038 | 0.99870 | extracted core 2 | V |
 | loop_gain_spread (own) | the same under mismatch, sigma over mean, 30 seeds at tt, % | 0.1 | 0.078 | | | extracted core 2 | V |
-| loop_settling (own) | error of a memory cell's output 37.5 us after a step of 0.5 I_u into its summing node, S1 closed, % | 0.05 | 0.011 | 0.020 | 0.009 | schematic | Y |
+| loop_settling (own) | error of a memory cell's output 37.5 us after a step of 0.5 I_u into its summing node, S1 closed, % | 0.05 | 0.010 | 0.020 | 0.008 | schematic | Y |
 | bank_start_vcm, bank_start_vcn (own) | vcm and vcn after starts from 0 V and from vdd against the ramp, mV | 20 | 0.005, 0.009 | 0.091, 0.008 | 0.002, 0.017 | schematic | G |
 | idle_peak (own) | idle twin's largest output at k = 1 to 60 after the clear, I_u | 0.1 | **0.104, not met** | **0.118, not met** | 0.092 | extracted | V |
 | idle_dc, idle_ripple (own) | idle twin's DC and fs/2 parts at k = 41 to 60, I_u | 0.05 | 0.0078, 0.0012 | 0.0092, 0.0014 | 0.0107, 0.0003 | extracted | V |
@@ -329,7 +329,7 @@ not built yet (taps_spread).
 
 ## Runs
 
-Runs Y and K are of 2026-12-24 on the circuits of 3507f6e; runs V, W, S, T, X and R are of the previous landing's tree (2026-12-23); runs A to Q are of 990ce01
+Runs Y and K are of 2026-12-24 on the circuits of 3507f6e (Y on the deck of ae6d555); runs V, W, S, T, X and R are of the previous landing's tree (2026-12-23); runs A to Q are of 990ce01
 and the trees after it, for the rows and budget terms that still name them. Every run is one
 ngspice thread a point. signoff prints the netlist of the full-IP runs as "schematic", because
 the bank, the gain cells, the comparator and the logic have no layout; the five integrator cores
@@ -339,7 +339,7 @@ in them are extracted (capacitance only), which this datasheet calls "extracted"
 |---|---|---|---|---|
 | V | `.ci/run` on a clean clone, from 14:13 UTC 2026-12-23; its signoff run failed on the loop deck at tt (the loop deck has run at the default gmin since) and was stopped before its faults and core.toml | 0432fea | extracted cores, gmin 1e-15 | ir10k, scale, powerup, loop4 and pedestal rows; the plots (`make datasheet-plots`) |
 | S | `signoff sim` of droop and gain (every corner) and model (tt), 13:48 to 14:40 UTC | 0432fea's decks | extracted cores, gmin 1e-15 | droop, gain_sigma, model_agreement at tt, model_dynamic_range |
-| Y | `signoff sim` of loop at the three corners, 2026-12-24; the deck then cut cores 1 to 5, and the figures are the worst of cores 1 to 3, which it now cuts | eaf0fa9 (the circuits of 3507f6e) | schematic, default gmin | loop_stability (not met), loop_settling |
+| Y | `signoff sim signoff/bielet.toml loop --corner tt,ss_cold,ff_hot -j 3`, 08:41 to 08:52 UTC 2026-12-24 (27.7 CPU-minutes) | ae6d555 (the circuits of 3507f6e) | schematic, default gmin | loop_stability (not met), loop_settling |
 | T | `signoff sim` of taps and bank_start at tt, 15:40 UTC | 5ef5ce8 | extracted cores | tap_gains, bank_start at tt |
 | X | `make crossings`, 12:30 to 13:30 UTC (doc/crossings.md) | 80ac49f | extracted cores, default gmin | tap_gains and bank_start at ss_cold |
 | R | `signoff sim signoff/bielet.toml model --corner ss_cold`, from 12:07 UTC | 76a7934 (the circuits and decks of 75c8ed4) | extracted cores, default gmin | model_agreement at ss_cold |
