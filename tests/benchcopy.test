@@ -18,17 +18,9 @@ proc slurp {path} {
 # device lines of subcircuit NAME in TEXT, continuations joined, comments and blanks dropped;
 # an error if the subcircuit is absent or never ends
 proc devices {text name} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
     set inside 0
     set out {}
-    foreach line $lines {
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {!$inside} {
